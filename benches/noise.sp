@@ -1,0 +1,39 @@
+*---------------------------------------------------------------------
+* noise.sp  Input-referred noise, 1 to 250 Hz
+*---------------------------------------------------------------------
+
+*----------------------------------------------------------------
+* Netlist
+*----------------------------------------------------------------
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/spar_ladder.spice
+.include $ROOT/benches/drive.spice
+
+*----------------------------------------------------------------
+* Sources
+*----------------------------------------------------------------
+vdd   vdd  0    {vdd}
+iref  0    iref 100n
+vin   vd   0    dc 0 ac 1
+xsrc  vd   inp  inn  vcm  drive
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+xdut  inp inn outp outn vcm iref vdd 0  spar_ladder
+cop   outp 0  1p
+con   outn 0  1p
+
+*----------------------------------------------------------------
+* Measurements
+*----------------------------------------------------------------
+* The default sparse solver is kept: KLU breaks .noise.
+.control
+set num_threads=1
+noise v(outp,outn) vin dec 20 1 250
+setplot noise2
+let vn = inoise_total*1e6
+echo "noise_uvrms = $&vn"
+.endc
+.end

@@ -1,0 +1,70 @@
+*---------------------------------------------------------------------
+* ladder.spice  Third-order Butterworth Gm-C ladder
+*---------------------------------------------------------------------
+.subckt ladder inp inn outp outn vddl vss
+
+* node 1: source termination and first shunt capacitor
+xa  inp  inn  n1p  n1n  n1p  n1n  vddl vss  fddta
+xb  inp  inn  n2p  n2n  n1p  n1n  vddl vss  fddta
+
+* node 2: series inductor as a gyrated capacitor
+xc  n1p  n1n  outp outn n2p  n2n  vddl vss  fddta
+
+* node 3: load termination and last shunt capacitor
+xd  n2p  n2n  outp outn outp outn vddl vss  fddta
+
+* floating capacitors, two halves in anti-parallel
+* Each node totals g*Gm/(2*wc) with Gm = 32.5 nS (the loop's Gm less
+* the sinh expansion of the replica) for 240 Hz; the MIM part is that
+* total less the node's port, load and wire capacitance.
+* C1 = 10.0 pF MIM, 2 x 3 plates
+xc11  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+xc12  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+xc13  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+xc14  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+xc15  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+xc16  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+
+* C2 = 21.0 pF MIM, 2 x 7 plates
+xc21  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc22  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc23  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc24  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc25  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc26  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc27  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc28  n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc29  n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc210 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc211 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc212 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc213 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc214 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+
+* C3 = 9.75 pF MIM, 2 x 3 plates
+xc31  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc32  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc33  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc34  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc35  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc36  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+
+* wire load, estimated until drawn
+cw1p n1p  vss 20f
+cw1n n1n  vss 20f
+cw2p n2p  vss 25f
+cw2n n2n  vss 25f
+cw3p outp vss 20f
+cw3n outn vss 20f
+cwi  inp  vss 10f
+cwj  inn  vss 10f
+
+* MIM bottom plates, about 0.035 fF/um2 to substrate, estimated
+cb1p n1p  vss 90f
+cb1n n1n  vss 90f
+cb2p n2p  vss 175f
+cb2n n2n  vss 175f
+cb3p outp vss 90f
+cb3n outn vss 90f
+
+.ends

@@ -1,0 +1,122 @@
+*---------------------------------------------------------------------
+* tune.spice  Replica loop that sets the FDDTA rail
+*---------------------------------------------------------------------
+.subckt tune vddl vcm iref vdd vss
+xopen vddl vcm pg pg iref vdd vss  tune_open
+.ends
+
+* The loop with the OTA output and the pass gate as separate ports,
+* so that the loop bench can break it where the top level joins them.
+.subckt tune_open vddl vcm ota pg iref vdd vss
+
+*----------------------------------------------------------------
+* Reference copies
+*----------------------------------------------------------------
+xbias iref rtop rbot rp tail sdn snode vdd vss  bias
+
+*----------------------------------------------------------------
+* Tuning resistor, split about VCM
+*----------------------------------------------------------------
+* 300 kOhm with 100 nA gives Vr = 30 mV across replica port 1
+* 460.6 um at w = 1 um is 150 kOhm a half at typical
+xrt  rtop vcm  vss  sky130_fd_pr__res_high_po w=1 l=460.6
+xrb  vcm  rbot vss  sky130_fd_pr__res_high_po w=1 l=460.6
+
+*----------------------------------------------------------------
+* Replica, N = 10
+*----------------------------------------------------------------
+* ik of the bias block draws Iref/k from rp
+xr1  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr2  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr3  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr4  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr5  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr6  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr7  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr8  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr9  rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr10 rtop rbot vcm  vcm  rp rn vddl vss  fddta
+
+* latch guard: one self-connected unit inverter on each output
+xg1   rp rp vddl vss  fddta_inv
+xg2   rn rn vddl vss  fddta_inv
+
+*----------------------------------------------------------------
+* Error amplifier and pass device
+*----------------------------------------------------------------
+xota  rp rn ota tail vdd vss  ota5t
+* 0.84/12 keeps the fast-corner gate 0.3 V under the OTA ceiling and
+* the slow-corner gate above 0.18 V at 300 nA; narrower or longer
+* devices fail the kit's ss model check
+xpass vddl pg vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=12  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* rail capacitor, 13 x 1.58 pF, 28 um plates inside the generator's limit
+xcr1  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr2  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr3  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr4  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr5  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr6  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr7  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr8  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr9  vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr10 vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr11 vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr12 vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcr13 vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+*----------------------------------------------------------------
+* Start-up
+*----------------------------------------------------------------
+* While VDDL is below about 0.45 V the sense device is off, spu holds
+* snode high and the switch pulls the pass gate down with sdn.
+* lvt 0.42/20 passes the 4.6 nA of spu at VDDL = 0.44 V (typical)
+xsen  snode vddl vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20  ad=0.12 as=0.12 pd=1.4 ps=1.4
+* switch sized to pass the 80 nA of sdn with little VGS
+xsw   pg    snode sdn vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*----------------------------------------------------------------
+* Common-mode level
+*----------------------------------------------------------------
+* 24 self-connected copies of the FDDTA's own inverter, about 22 nA,
+* so that VCM is the trip point of the ladder's inverters at every
+* corner; a scaled single device would sit 1 to 2 mV off it
+xv1  vcm vcm vddl vss  fddta_inv
+xv2  vcm vcm vddl vss  fddta_inv
+xv3  vcm vcm vddl vss  fddta_inv
+xv4  vcm vcm vddl vss  fddta_inv
+xv5  vcm vcm vddl vss  fddta_inv
+xv6  vcm vcm vddl vss  fddta_inv
+xv7  vcm vcm vddl vss  fddta_inv
+xv8  vcm vcm vddl vss  fddta_inv
+xv9  vcm vcm vddl vss  fddta_inv
+xv10 vcm vcm vddl vss  fddta_inv
+xv11 vcm vcm vddl vss  fddta_inv
+xv12 vcm vcm vddl vss  fddta_inv
+xv13 vcm vcm vddl vss  fddta_inv
+xv14 vcm vcm vddl vss  fddta_inv
+xv15 vcm vcm vddl vss  fddta_inv
+xv16 vcm vcm vddl vss  fddta_inv
+xv17 vcm vcm vddl vss  fddta_inv
+xv18 vcm vcm vddl vss  fddta_inv
+xv19 vcm vcm vddl vss  fddta_inv
+xv20 vcm vcm vddl vss  fddta_inv
+xv21 vcm vcm vddl vss  fddta_inv
+xv22 vcm vcm vddl vss  fddta_inv
+xv23 vcm vcm vddl vss  fddta_inv
+xv24 vcm vcm vddl vss  fddta_inv
+
+* wire load, estimated until drawn
+cw1 rtop  vss 10f
+cw2 rbot  vss 10f
+cw3 vcm   vss 30f
+cw4 rp    vss 30f
+cw5 rn    vss 30f
+cw6 ota   vss 5f
+cw7 pg    vss 5f
+cw8 tail  vss 5f
+cw9 snode vss 5f
+cw10 sdn  vss 5f
+cw11 vddl vss 30f
+
+.ends
