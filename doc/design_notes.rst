@@ -35,7 +35,7 @@ to 9.3 per V2 for 40 mV more VDDL.
 The block run finds VDDL at 1.319, 1.395 and 1.196 V and VCM at 0.430, 0.477
 and 0.376 V (tt, slow, fast), where the plan expected about 0.8 V and 0.21 V
 at fast. The OTA ceiling at fast is correspondingly less tight (startup at
-fast: pass gate 0.833 V, ceiling 1.112 V).
+fast: pass gate 0.837 V, ceiling 1.112 V).
 
 1.4 Identical loads leave mismatch to set the load conductance
 --------------------------------------------------------------
@@ -85,7 +85,27 @@ with W, so the 2 nA OTA tail and the 5 nA start-up pull-up came out at 6 to
 2.4 Error OTA gain and offset
 -----------------------------
 
-OTA_NOTE
+The loop holds the error OTA's input offset across the replica outputs, and
+the offset bench's unlatched criterion asks for that difference to be under
+1 mV. The first OTA, a plain five-transistor stage of 10/10 um devices, had
+38 to 40 dB of gain and so a systematic offset of (V(out) - V(mir))/A0,
+-1.5 to +5.4 mV across the corners, plus a random part with sigma 0.98 mV at
+slow. In the first full run 13 of 30 slow samples missed the 1 mV replica
+balance, although VDDL and the outputs had settled in every one.
+
+Each of the five transistors is now a self-cascode composite: a long section
+of series 20 um units that sets the current and carries the matching area
+(1600 um2 for the pair, 1800 um2 for the mirror), under a wide short section.
+The gain rises to 74 to 77 dB, the systematic offset falls to 0.02 to
+0.08 mV, and the slow sigma to 0.27 mV (ota5t_block, 30 slow samples, worst
+0.61 mV). The larger gate area on the replica outputs costs loop phase margin
+(about 80 degrees before, about 60 after), still well above 45 degrees.
+
+Two measurement faults were met on the way. An op-point servo on the OTA's
+input lands on false solutions once the gain passes about 70 dB, so the block
+bench nulls the output current with a fixed count of Newton steps on a
+series offset source. Stepping the absolute input level (0.43 V) kept only
+about six digits, so the offset source starts at zero instead.
 
 3. Tuning loop
 ==============
@@ -103,10 +123,46 @@ inverter.
 3.2 Loop crossover
 ------------------
 
-With the OTA at gm 20 nS and 40 pF at the pass gate the loop crosses over at
-154, 161 and 130 Hz with 79.5, 77.3 and 82.6 degrees of margin (loop at tt,
-slow and fast), below the planned 500 Hz. Start-up still settles in 3.1, 4.4
-and 1.7 ms (startup) because the start-up branch does the slewing.
+With the OTA at gm 21 nS and 40 pF at the pass gate the loop crosses over at
+151, 153 and 131 Hz with 61.1, 58.7 and 65.5 degrees of margin (loop at tt,
+slow and fast), below the planned 500 Hz. Power-up still settles in 3.8, 4.8
+and 2.9 ms (startup) because the start-up branch does the slewing.
+
+3.3 Tuning error budget
+-----------------------
+
+The terms below move the Gm that the loop sets, as one sigma at slow. Each
+comes from a block run with 30 fixed-seed samples at slow, except the
+replica term, which comes from 10 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Basis
+     - Gm error
+   * - Replica offset
+     - FDDTA input offset sigma 2.61 mV (fddta_block), over the square root
+       of 10 replicas, against Vr = 30 mV
+     - 2.8 %
+   * - k:1 mirror
+     - Iref/ik sigma (bias_block)
+     - 0.7 %
+   * - R feed copies
+     - rtop - rbot sigma 1.25 nA (bias_block) into the 24-copy VCM inverter
+       (about 0.8 uS) gives 1.5 mV of VCM error, at 0.9 % per mV
+     - 1.4 %
+   * - Error OTA offset
+     - sigma 0.27 mV (ota5t_block) across the replica's guard conductance
+       (about 35 nS) against Iref/k = 10 nA
+     - 0.1 %
+   * - Sum
+     - root sum of squares
+     - 3.2 %
+
+The OTA's term was 0.3 % with the first OTA and would have been about 7 %
+with the twentyfold degeneration of the plan, which multiplies the offset
+of the load mirror by the same factor.
 
 4. Cutoff over the corners
 ==========================
@@ -114,8 +170,9 @@ and 1.7 ms (startup) because the start-up branch does the slewing.
 The loop makes fc proportional to 1/(R*C). With res_high_po and MIM, R*C
 moves by about 1.25 and 0.78 of nominal at the slow and fast corners, a
 spread of 1.6:1 against the row's 300/200 = 1.5:1 window, so no centring of
-the typical cutoff can meet both ends. The attempts below were run with the
-ac bench at tt, slow and fast on the schematic.
+the typical cutoff can meet both ends. The attempts below are ac bench runs
+(signoff sim, schematic) at tt, slow and fast, attempts 2 and 3 in a copy of
+the tree with only the tuning resistor changed.
 
 .. list-table::
    :header-rows: 1
@@ -126,28 +183,30 @@ ac bench at tt, slow and fast on the schematic.
      - slow (Hz)
      - fast (Hz)
    * - 1
-     - res_high_po, capacitors trimmed to 240 Hz at tt
-     - 239.9
-     - 190.6
-     - 310.5
+     - res_high_po (2 x 460.6 um at w = 1 um), capacitors trimmed to 240 Hz
+       at tt
+     - 240.2
+     - 192.8
+     - 307.3
    * - 2
-     - n-diffusion resistor (res_generic_nd, w = 1 um, 2 x 1271 um), whose
-       corners are +/-10 % and whose temperature coefficient is
+     - n-diffusion resistor (res_generic_nd, 2 x 1271 um at w = 1 um),
+       whose corners are +/-10 % and whose temperature coefficient is
        1.42e-3 /K against 0.51e-3 /K, so its drift partly cancels the
-       cold-slow and hot-fast corners
-     - 240.0
-     - 209.5
-     - 274.2
+       cold slow and hot fast corners
+     - 240.3
+     - 212.0
+     - 271.9
    * - 3
-     - each half of R made of equal parts of res_high_po and res_generic_nd
-     - 239.7
-     - 199.4
-     - 290.8
+     - each half of R made of equal parts of res_high_po (230.2 um) and
+       res_generic_nd (635.5 um) in series
+     - 240.0
+     - 201.7
+     - 288.2
 
-Attempt 2 meets the row at all three corners with 9.5 Hz of margin at slow,
-and attempt 3 misses the slow end by 0.6 Hz. Both replace the res_high_po
-that the specification names for the tuning resistor, so the filter keeps
+Attempts 2 and 3 meet the row at all three corners, with 12 Hz and 1.7 Hz
+of margin at slow. Both replace some or all of the res_high_po that the
+specification names for the tuning resistor, so the filter keeps
 res_high_po, and the row stays unmet at fast and slow until that choice is
-made. The n-diffusion resistor adds a junction to the substrate on each
+made. The n-diffusion resistor adds a junction to the substrate along each
 half; its leakage at 70 C and its voltage coefficient (not modelled) would
 need checking before it is adopted.

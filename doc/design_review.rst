@@ -32,8 +32,8 @@ The table below holds one row for each finding.
        whose outputs are not terminated, carries a self-connected guard
        inverter on each output. A lone FDDTA with free outputs latched in
        4 of 10 slow mismatch samples, which confirms that the guard is needed.
-     - make fddta-corners (A0); ac.dc_gain_db; step.overshoot_pct;
-       offset.unlatched over 30 slow samples
+     - fddta_gain row (fddta_block A0 at every corner); ac.dc_gain_db;
+       step.overshoot_pct; offset.unlatched over 30 slow samples
    * - 2
      - The ladder in deep weak inversion distorts 2 to 3 % at 50 Hz,
        100 mVpp.
@@ -54,8 +54,9 @@ The table below holds one row for each finding.
      - With the OTA's full gm the pass-gate pole needs 200 to 400 pF for a
        1 to 2 kHz crossover.
      - breaks loop_margin
-     - The OTA runs from a 2 nA tail with no degeneration (gm about 20 nS),
-       which with 40 pF at the pass gate crosses over near 150 Hz.
+     - The OTA runs from a 2 nA tail with no degeneration (gm about 21 nS),
+       which with 40 pF at the pass gate crosses over at 130 to 160 Hz with
+       59 to 66 degrees of margin.
      - loop at every corner; startup.settle_ms
    * - 5
      - At the fast corner the OTA's output ceiling can sit below the pass
@@ -102,11 +103,13 @@ The table below holds one row for each finding.
        loop holds across the replica outputs and which moves the cutoff.
      - costs cutoff margin
      - No degeneration; the low gm comes from the 2 nA tail, and slewing at
-       power-up is left to the start-up branch. Measured OTA offset sigma is
-       0.98 mV at slow. The OTA's own gain (38 to 40 dB) leaves a systematic
-       offset of -1.5 to +5.4 mV, which the replica guard turns into a Gm
-       error under 2 %.
-     - ota5t_block at every corner and 30 slow samples
+       power-up is left to the start-up branch. The first plain OTA still
+       held -1.5 to +5.4 mV of systematic offset (38 to 40 dB of gain) and
+       failed the 1 mV replica balance in 13 of 30 slow samples. Its five
+       devices are now self-cascode composites of 1600 to 1800 um2: 74 to
+       77 dB, systematic offset under 0.1 mV, sigma 0.27 mV at slow. The
+       OTA's term is in the tuning budget of the design notes (0.1 %).
+     - ota_offset row (ota5t_block, 30 slow samples); offset.unlatched
    * - R2
      - Parallel-only unit devices cannot reach the inversion coefficient
        that THD needs at under 1 nA without huge gate area.
@@ -114,4 +117,5 @@ The table below holds one row for each finding.
      - Every FDDTA device is a string of four identical units written out in
        the netlist (NMOS 4 x 0.42/20, PMOS 4 x 0.42/15), so layout can place
        them in common centroid and LVS compares them one for one.
-     - spice/fddta.spice; the layout and its LVS come in the next step
+     - fddta_linearity and fddta_headroom rows (fddta_block at every
+       corner); the layout and its LVS come in the next step

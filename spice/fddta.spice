@@ -23,6 +23,14 @@ xpa  out  in  pa    vddl  sky130_fd_pr__pfet_01v8      w=0.42 l=15  ad=0.122 as=
 xpb  pa   in  pb    vddl  sky130_fd_pr__pfet_01v8      w=0.42 l=15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpc  pb   in  pc    vddl  sky130_fd_pr__pfet_01v8      w=0.42 l=15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd  pc   in  vddl  vddl  sky130_fd_pr__pfet_01v8      w=0.42 l=15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* string links run across the common-centroid array, estimated until drawn
+cwna na vss 2f
+cwnb nb vss 2f
+cwnc nc vss 2f
+cwpa pa vss 2f
+cwpb pb vss 2f
+cwpc pc vss 2f
 .ends
 
 *----------------------------------------------------------------

@@ -18,36 +18,36 @@ xd  n2p  n2n  outp outn outp outn vddl vss  fddta
 * the sinh expansion of the replica) for 240 Hz; the MIM part is that
 * total less the node's port, load and wire capacitance.
 * C1 = 10.0 pF MIM, 2 x 3 plates
-xc11  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
-xc12  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
-xc13  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
-xc14  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
-xc15  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
-xc16  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=29.17 l=29.17
+xc11  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
+xc12  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
+xc13  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
+xc14  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
+xc15  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
+xc16  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
 
 * C2 = 21.0 pF MIM, 2 x 7 plates
-xc21  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc22  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc23  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc24  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc25  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc26  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc27  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc28  n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc29  n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc210 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc211 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc212 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc213 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
-xc214 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.59 l=27.59
+xc21  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc22  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc23  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc24  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc25  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc26  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc27  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc28  n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc29  n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc210 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc211 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc212 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc213 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
+xc214 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
 
 * C3 = 9.75 pF MIM, 2 x 3 plates
-xc31  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc32  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc33  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc34  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc35  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
-xc36  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.76 l=28.76
+xc31  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
+xc32  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
+xc33  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
+xc34  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
+xc35  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
+xc36  outn outp sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
 
 * wire load, estimated until drawn
 cw1p n1p  vss 20f

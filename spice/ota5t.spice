@@ -3,19 +3,46 @@
 *---------------------------------------------------------------------
 .subckt ota5t inp inn out tail vdd vss
 
-* input pair
-* W = L = 10 for matching. W/L near 1 and bulk on vdd hold the tail, and
-* so the output ceiling, high enough for the pass gate at the fast corner.
-xp1  mir  inp  tail  vdd  sky130_fd_pr__pfet_01v8      w=10 l=10  ad=2.9 as=2.9 pd=20.6 ps=20.6
-xp2  out  inn  tail  vdd  sky130_fd_pr__pfet_01v8      w=10 l=10  ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Each device is a self-cascode composite. The long section (a) sets the
+* current and carries the matching area, and the wide section (b) holds the
+* drain of (a) 100 to 180 mV off its source. The gain of about 75 dB keeps
+* the systematic offset under 0.1 mV, although out sits at the pass gate
+* (0.28 to 0.84 V) and mir at 0.26 to 0.38 V.
 
-* load mirror
-* 100 um2 a device for matching, weak inversion at 1 nA
-* nfet_01v8 rather than lvt for its lower output conductance at 1 nA
-xn1  mir  mir  vss   vss  sky130_fd_pr__nfet_01v8      w=10 l=10  ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2  out  mir  vss   vss  sky130_fd_pr__nfet_01v8      w=10 l=10  ad=2.9 as=2.9 pd=20.6 ps=20.6
+*---------------------------------------------------------------------
+* Input pair
+*---------------------------------------------------------------------
+* a: two 40/20 units in series, 1600 um2 for matching, W/L 1 keeps gm at 20 nS
+* b: W/L 50 times that of a
+* Bulk on vdd raises VT, so the tail stays low enough for the slow corner
+* and the ceiling high enough for the fast pass gate.
+xp1a1  p1s   inp   tail  vdd  sky130_fd_pr__pfet_01v8  w=40   l=20  ad=11.6  as=11.6  pd=80.58   ps=80.58
+xp1a2  p1x   inp   p1s   vdd  sky130_fd_pr__pfet_01v8  w=40   l=20  ad=11.6  as=11.6  pd=80.58   ps=80.58
+xp1b   mir   inp   p1x   vdd  sky130_fd_pr__pfet_01v8  w=100  l=2   ad=29    as=29    pd=200.58  ps=200.58
+xp2a1  p2s   inn   tail  vdd  sky130_fd_pr__pfet_01v8  w=40   l=20  ad=11.6  as=11.6  pd=80.58   ps=80.58
+xp2a2  p2x   inn   p2s   vdd  sky130_fd_pr__pfet_01v8  w=40   l=20  ad=11.6  as=11.6  pd=80.58   ps=80.58
+xp2b   out   inn   p2x   vdd  sky130_fd_pr__pfet_01v8  w=100  l=2   ad=29    as=29    pd=200.58  ps=200.58
 
-* pass-gate capacitor, 25 x 1.58 pF
+*---------------------------------------------------------------------
+* Load mirror
+*---------------------------------------------------------------------
+* a: three 30/20 units in series, 1800 um2, more than the pair because
+*    mirror mismatch reaches the input scaled by gm_n/gm_p (about 1.5),
+*    and W/L 0.5 lifts the diode toward the pass gate
+* b: W/L 400 times that of a, short to keep the gate area on mir small
+* nfet_01v8 rather than lvt for its lower VT mismatch
+xn1a1  n1s1  mir   vss   vss  sky130_fd_pr__nfet_01v8  w=30   l=20  ad=8.7   as=8.7   pd=60.58   ps=60.58
+xn1a2  n1s2  mir   n1s1  vss  sky130_fd_pr__nfet_01v8  w=30   l=20  ad=8.7   as=8.7   pd=60.58   ps=60.58
+xn1a3  n1x   mir   n1s2  vss  sky130_fd_pr__nfet_01v8  w=30   l=20  ad=8.7   as=8.7   pd=60.58   ps=60.58
+xn1b   mir   mir   n1x   vss  sky130_fd_pr__nfet_01v8  w=200  l=1   ad=58    as=58    pd=400.58  ps=400.58
+xn2a1  n2s1  mir   vss   vss  sky130_fd_pr__nfet_01v8  w=30   l=20  ad=8.7   as=8.7   pd=60.58   ps=60.58
+xn2a2  n2s2  mir   n2s1  vss  sky130_fd_pr__nfet_01v8  w=30   l=20  ad=8.7   as=8.7   pd=60.58   ps=60.58
+xn2a3  n2x   mir   n2s2  vss  sky130_fd_pr__nfet_01v8  w=30   l=20  ad=8.7   as=8.7   pd=60.58   ps=60.58
+xn2b   out   mir   n2x   vss  sky130_fd_pr__nfet_01v8  w=200  l=1   ad=58    as=58    pd=400.58  ps=400.58
+
+*---------------------------------------------------------------------
+* Pass-gate capacitor, 25 x 1.58 pF
+*---------------------------------------------------------------------
 * Plates stay at 28 um, inside the 30 um limit of the device generator.
 * The top plate is on out, so the bottom-plate parasitic lands on vdd.
 xc1   out  vdd  sky130_fd_pr__cap_mim_m3_1  w=28 l=28
@@ -44,12 +71,24 @@ xc23  out  vdd  sky130_fd_pr__cap_mim_m3_1  w=28 l=28
 xc24  out  vdd  sky130_fd_pr__cap_mim_m3_1  w=28 l=28
 xc25  out  vdd  sky130_fd_pr__cap_mim_m3_1  w=28 l=28
 
-* wire load, estimated until drawn
-cw1  inp   vss  5f
-cw2  inn   vss  5f
-cw3  tail  vss  5f
-cw4  mir   vss  5f
-cw5  out   vss  10f
-cw6  vdd   vss  10f
+*---------------------------------------------------------------------
+* Wire load, estimated until drawn
+*---------------------------------------------------------------------
+cw1   inp   vss  8f
+cw2   inn   vss  8f
+cw3   tail  vss  5f
+cw4   mir   vss  8f
+cw5   out   vss  10f
+cw6   vdd   vss  10f
+cw7   p1s   vss  1f
+cw8   p2s   vss  1f
+cw9   p1x   vss  2f
+cw10  p2x   vss  2f
+cw11  n1s1  vss  1f
+cw12  n1s2  vss  1f
+cw13  n2s1  vss  1f
+cw14  n2s2  vss  1f
+cw15  n1x   vss  2f
+cw16  n2x   vss  2f
 
 .ends
