@@ -20,6 +20,7 @@ test:
 	    case $$c in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$c"; signoff run $$c; \
 	done
+	@echo "== signoff/pending"; cat signoff/pending
 
 # design review runs
 # one FDDTA at each corner: VDDL for Gm = 33.3 nS, Gm, A0 and c3/c1

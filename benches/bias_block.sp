@@ -5,7 +5,8 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param vcm   = 'vdd < 1.7 ? 0.5 : (vdd > 1.9 ? 0.21 : 0.35)'
+* VCM as the filter's startup bench reads it at each corner
+.param vcm   = 'vdd < 1.7 ? 0.47 : (vdd > 1.9 ? 0.38 : 0.43)'
 .param iref  = 100n
 .param tramp = 100u
 .param vlow  = 0.15

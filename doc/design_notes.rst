@@ -55,6 +55,18 @@ step to step under trapezoidal integration. The block bench uses gear
 integration, and the filter's power bench averages the supply current over
 5 ms.
 
+1.6 Noise contributors
+----------------------
+
+The noise bench integrates 29.5 uVrms from 1 to 250 Hz at tt, near the
+plan's 35 uVrms white estimate. The contributor run (make noise-contributors)
+finds 2.33 uV/rtHz at 10 Hz, 54 % of it flicker, and 2.08 uV/rtHz at 200 Hz,
+5 % flicker. The eight largest groups at both frequencies are the NMOS and
+PMOS strings of the four ladder FDDTAs; at 200 Hz FDDTA D alone gives 45 % of
+the power, since its noise current enters at the output node. The tuning loop,
+bias and source resistors fall outside the eight largest groups, because the
+rail's noise reaches the output mostly as common mode.
+
 2. Bias and error OTA
 =====================
 

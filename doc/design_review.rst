@@ -2,12 +2,13 @@
 Design review
 =============
 
-The plan of spar-ladder was reviewed before design work by readers who had
-only the specification and the plan, working by hand calculation. A second
-reading of the plan followed, also without simulation. Each finding that held
-is listed below with the case that fails, its severity, the fix and the run
-that covers it. Figures quoted as measured come from the schematic at the
-typical corner unless a corner is named.
+The plan of spar-ladder was reviewed before design work against the
+specification alone, by hand calculation, and a second reading of the plan
+followed, also without simulation. Rows 1 to 9 come from the first review and
+rows R1 and R2 from the second. Each finding that held is listed below with
+the case that fails, its severity, the fix and the run that covers it.
+Figures quoted as measured come from the schematic at the typical corner
+unless a corner is named.
 
 1. Findings
 ===========
