@@ -14,10 +14,10 @@ xc  n1p  n1n  outp outn n2p  n2n  vddl vss  fddta
 xd  n2p  n2n  outp outn outp outn vddl vss  fddta
 
 * floating capacitors, two halves in anti-parallel
-* Each node totals g*Gm/(2*wc) with Gm = 32.5 nS (the loop's Gm less
-* the sinh expansion of the replica) for 240 Hz; the MIM part is that
-* total less the node's port, load and wire capacitance.
-* C1 = 10.0 pF MIM, 2 x 3 plates
+* Each node totals g*Gm/(2*wc) for 240 Hz with Gm = 32.5 nS, the loop's
+* Gm less the replica's sinh expansion. The MIM part is that total less
+* the node's port, load and wire capacitance, trimmed on the ac bench.
+* C1 = 10.2 pF MIM, 2 x 3 plates
 xc11  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
 xc12  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
 xc13  n1p  n1n  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
@@ -25,7 +25,7 @@ xc14  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
 xc15  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
 xc16  n1n  n1p  sky130_fd_pr__cap_mim_m3_1 w=28.97 l=28.97
 
-* C2 = 21.0 pF MIM, 2 x 7 plates
+* C2 = 21.3 pF MIM, 2 x 7 plates
 xc21  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
 xc22  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
 xc23  n2p  n2n  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
@@ -41,7 +41,7 @@ xc212 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
 xc213 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
 xc214 n2n  n2p  sky130_fd_pr__cap_mim_m3_1 w=27.40 l=27.40
 
-* C3 = 9.75 pF MIM, 2 x 3 plates
+* C3 = 9.9 pF MIM, 2 x 3 plates
 xc31  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
 xc32  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56
 xc33  outp outn sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56

@@ -45,9 +45,8 @@ xg2   rn rn vddl vss  fddta_inv
 * Error amplifier and pass device
 *----------------------------------------------------------------
 xota  rp rn ota tail vdd vss  ota5t
-* 0.84/12 keeps the fast-corner gate 0.3 V under the OTA ceiling and
-* the slow-corner gate above 0.18 V at 300 nA; narrower or longer
-* devices fail the kit's ss model check
+* 0.84/12 leaves the fast gate 0.27 V under the OTA ceiling and keeps
+* the slow gate above 0.18 V at 300 nA
 xpass vddl pg vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=12  ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * rail capacitor, 13 x 1.58 pF, 28 um plates inside the generator's limit
@@ -80,7 +79,7 @@ xsw   pg    snode sdn vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29 as=
 *----------------------------------------------------------------
 * 24 self-connected copies of the FDDTA's own inverter, about 22 nA,
 * so that VCM is the trip point of the ladder's inverters at every
-* corner; a scaled single device would sit 1 to 2 mV off it
+* corner. A scaled single inverter would sit 1 to 2 mV off it.
 xv1  vcm vcm vddl vss  fddta_inv
 xv2  vcm vcm vddl vss  fddta_inv
 xv3  vcm vcm vddl vss  fddta_inv
