@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from noise_contributors import contributors, group_of  # noqa: E402
 from spice_raw import RawError, parse_ascii_raw, read_ascii_raw  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "noise_small.raw")
+CASE = os.path.join(ROOT, "tests", "cases", "noise_small_raw.txt")
 
 
 class RawReader(unittest.TestCase):
