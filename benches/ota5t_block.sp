@@ -5,13 +5,10 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-* vcm is the replica output level and vddl the locked rail, both as
-* measured in the filter. pgfix holds the pass-gate voltage that the
-* startup bench reads at each corner; pgfix = 0 falls back to the
-* 250 nA estimate below.
-.param vcm   = {vdd < 1.7 ? 0.47 : (vdd > 1.9 ? 0.38 : 0.43)}
-.param vddl  = {vdd < 1.7 ? 1.38 : (vdd > 1.9 ? 1.22 : 1.319)}
-.param pgfix = {vdd < 1.7 ? 0.402 : (vdd > 1.9 ? 0.837 : 0.614)}
+* The input common mode is the replica output level and vpg the pass
+* gate, both as the filter's startup bench reads them at each corner.
+.param vcm = {vdd < 1.7 ? 0.47 : (vdd > 1.9 ? 0.38 : 0.43)}
+.param vpg = {vdd < 1.7 ? 0.402 : (vdd > 1.9 ? 0.837 : 0.614)}
 
 *----------------------------------------------------------------
 * Sources
@@ -31,16 +28,8 @@ xpb1   pbias  pbias vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=20  ad=1.16 as=1.16
 xpb2   tsrc   pbias vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=20  ad=1.16 as=1.16 pd=8.6 ps=8.6
 vitail tsrc   tail  0
 
-*----------------------------------------------------------------
-* Pass device, bench only
-*----------------------------------------------------------------
-* The pass device has its own unramped supply, so its gate servo
-* (0.1 mV per pA of error) stays at rest through the transient.
-vddp   vddp   0  dc {vdd}
-vddl   ddl    0  dc {vddl}
-bpg    pgate  0  v = 0.5 + 1e8*(i(vddl) - 250n)
-xpass  ddl  pgate  vddp  vddp  sky130_fd_pr__pfet_01v8  w=0.84 l=12  ad=0.24 as=0.24 pd=2.3 ps=2.3
-vpgfix pgfix  0  dc {pgfix}
+* pass-gate level for the output hold
+vpgref pgref  0     dc {vpg}
 
 *----------------------------------------------------------------
 * Device under test
@@ -55,10 +44,7 @@ set num_threads=1
 
 * pass gate
 op
-let pass_gate = v(pgate)
-if v(pgfix) > 0
-  let pass_gate = v(pgfix)
-end
+let pass_gate = v(pgref)
 echo "pass_gate_v = $&pass_gate"
 alter vhold dc = $&pass_gate
 

@@ -75,9 +75,10 @@ rail's noise reaches the output mostly as common mode.
 
 The kit's long devices lose about 0.9 % of current per 100 mV of drain
 voltage at any length, so a plain copy missed 1 % across its output range
-(rtop 8 % high, ik 5.4 % over 0.15 to 0.6 V). Every matched copy is now a
-self-cascoded unit (a long device under a wide one), which holds ik within
-0.4 % across that range.
+(bias_block on a plain-mirror draft: rtop 8 % high, ik 5.4 % over 0.15 to
+0.6 V). Every matched copy is now a self-cascoded unit (a long device
+under a wide one), which holds ik within 0.4 % across that range
+(bias_block at each corner).
 
 2.2 A series string does not divide current exactly
 ---------------------------------------------------
@@ -108,13 +109,14 @@ balance, although VDDL and the outputs had settled in every one.
 Each of the five transistors is now a self-cascode composite: a long section
 of series 20 um units that sets the current and carries the matching area
 (1600 um2 for the pair, 1800 um2 for the mirror), under a wide short section.
-The gain rises to 74 to 77 dB, the systematic offset falls to 0.02 to
-0.08 mV, and the slow sigma to 0.27 mV (ota5t_block, 30 slow samples, worst
-0.61 mV). The larger gate area on the replica outputs costs loop phase margin
-(about 80 degrees before, about 60 after), still well above 45 degrees.
+The gain rises to 75 to 77 dB and the systematic offset falls to 0.004 to
+0.09 mV (ota5t_block at each corner, out at the filter's pass gate), and the slow sigma to 0.27 mV (ota_offset row of the signoff run,
+30 slow samples, worst 0.63 mV). The larger gate area on the replica
+outputs costs loop phase margin (about 80 degrees before, about 60 after),
+still well above 45 degrees.
 
 Two measurement faults were met on the way. An op-point servo on the OTA's
-input lands on false solutions once the gain passes about 70 dB, so the block
+input lands on false solutions once the gain passes about 60 dB, so the block
 bench nulls the output current with a fixed count of Newton steps on a
 series offset source. Stepping the absolute input level (0.43 V) kept only
 about six digits, so the offset source starts at zero instead.
@@ -165,7 +167,7 @@ replica term, which comes from 10 samples.
        (about 0.8 uS) gives 1.5 mV of VCM error, at 0.9 % per mV
      - 1.4 %
    * - Error OTA offset
-     - sigma 0.27 mV (ota5t_block) across the replica's guard conductance
+     - sigma 0.27 mV (ota_offset row, 30 slow samples) across the replica's guard conductance
        (about 35 nS) against Iref/k = 10 nA
      - 0.1 %
    * - Sum

@@ -107,7 +107,7 @@ The table below holds one row for each finding.
        power-up is left to the start-up branch. The first plain OTA still
        held -1.5 to +5.4 mV of systematic offset (38 to 40 dB of gain) and
        failed the 1 mV replica balance in 13 of 30 slow samples. Its five
-       devices are now self-cascode composites of 1600 to 1800 um2: 74 to
+       devices are now self-cascode composites of 1600 to 1800 um2: 75 to
        77 dB, systematic offset under 0.1 mV, sigma 0.27 mV at slow. The
        OTA's term is in the tuning budget of the design notes (0.1 %).
      - ota_offset row (ota5t_block, 30 slow samples); offset.unlatched

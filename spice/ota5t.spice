@@ -7,7 +7,7 @@
 * current and carries the matching area, and the wide section (b) holds the
 * drain of (a) 100 to 180 mV off its source. The gain of about 75 dB keeps
 * the systematic offset under 0.1 mV, although out sits at the pass gate
-* (0.28 to 0.84 V) and mir at 0.26 to 0.38 V.
+* (0.40 to 0.84 V) and mir at 0.26 to 0.38 V.
 
 *---------------------------------------------------------------------
 * Input pair
