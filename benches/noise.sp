@@ -29,9 +29,11 @@ con   outn 0  1p
 * Measurements
 *----------------------------------------------------------------
 * The default sparse solver is kept: KLU breaks .noise.
+* A linear grid ends exactly at 250 Hz, where a decade grid stops short
+* of it. The integral fits a power law between points.
 .control
 set num_threads=1
-noise v(outp,outn) vin dec 20 1 250
+noise v(outp,outn) vin lin 250 1 250
 setplot noise2
 let vn = inoise_total*1e6
 echo "noise_uvrms = $&vn"

@@ -35,14 +35,15 @@ con   outn 0  1p
 * Measurements
 *----------------------------------------------------------------
 * Harmonics by direct Fourier sums over the last two periods, on a
-* uniform grid, up to the ninth.
+* uniform grid, up to the ninth. The window is half-open, because a
+* sample at both ends leaks the end value into every harmonic.
 .control
 set num_threads=1
 save outp outn
 tran 20u 140m 0 20u
 linearize v(outp) v(outn)
 let vo = v(outp) - v(outn)
-let win = time ge 100m
+let win = (time ge 100m)*(time lt 139.99m)
 let nwin = mean(win)
 let f0 = 50
 let k = 1
