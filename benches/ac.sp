@@ -11,12 +11,18 @@
 .include $ROOT/benches/drive.spice
 
 *----------------------------------------------------------------
+* Parameters
+*----------------------------------------------------------------
+* source common mode above the VCM pin
+.param vcmoff = 0
+
+*----------------------------------------------------------------
 * Sources
 *----------------------------------------------------------------
 vdd   vdd  0    {vdd}
 iref  0    iref 100n
 vin   vd   0    dc 0 ac 1
-xsrc  vd   inp  inn  vcm  drive
+xsrc  vd   inp  inn  vcm  drive  vcmoff={vcmoff}
 
 *----------------------------------------------------------------
 * Device under test

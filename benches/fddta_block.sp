@@ -27,8 +27,9 @@ xvcm   vcm vcm vcm vcm vcm vcm vddl 0  fddta
 *----------------------------------------------------------------
 vid    vid     0        0
 vod    vod     0        0
-bpp    drvpp   0        v = v(vcm) + 0.5*v(vid)
-bpn    inpn    0        v = v(vcm) - 0.5*v(vid)
+vcmo   vcmo    0        0
+bpp    drvpp   0        v = v(vcm) + v(vcmo) + 0.5*v(vid)
+bpn    inpn    0        v = v(vcm) + v(vcmo) - 0.5*v(vid)
 bnp    innp    0        v = v(vcm)
 bnn    innn    0        v = v(vcm)
 vcin   inpp    drvpp    dc 0 ac 0
@@ -76,6 +77,8 @@ let iod0    = 0
 let c1      = 0
 let c3      = 0
 let gout    = 0
+let gmhi    = 0
+let gmlo    = 0
 let cin     = 0
 let cout    = 0
 let idd     = 0
@@ -122,6 +125,17 @@ dc vod -1m 1m 2m
 let iod = i(vop) - i(von)
 let const.gout = -(iod[1] - iod[0])/2m
 
+* port 1 Gm with its common mode 10 mV above and below VCM
+alter vcmo dc = 10m
+dc vid -1m 1m 2m
+let iod = i(vop) - i(von)
+let const.gmhi = (iod[1] - iod[0])/2m
+alter vcmo dc = -10m
+dc vid -1m 1m 2m
+let iod = i(vop) - i(von)
+let const.gmlo = (iod[1] - iod[0])/2m
+alter vcmo dc = 0
+
 * input and output capacitance at 10 Hz
 alter @vcin[acmag] = 1
 ac lin 1 10 10
@@ -150,6 +164,7 @@ let iddf_na = idd_free*1e9
 let gout_ns = gout*1e9
 let a0      = gm/gout
 let c3_c1   = c3/c1
+let gm_cm_pct_mv = 100*(gmhi - gmlo)/(20*gm)
 let cin_ff  = cin*1e15
 let cout_ff = cout*1e15
 let vos_mv  = -iod0/gm*1e3
@@ -162,6 +177,7 @@ echo "idd_na = $&idd_na"
 echo "a0 = $&a0"
 echo "gout_ns = $&gout_ns"
 echo "c3_c1 = $&c3_c1"
+echo "gm_cm_pct_mv = $&gm_cm_pct_mv"
 echo "cin_ff = $&cin_ff"
 echo "cout_ff = $&cout_ff"
 echo "vos_mv = $&vos_mv"

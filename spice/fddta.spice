@@ -23,13 +23,4 @@ xi6  outn  outn  vddl vss  fddta_inv
 xi7  outn  outp  vddl vss  fddta_inv
 xi8  outp  outn  vddl vss  fddta_inv
 
-* wire load, estimated until drawn
-cwinpp  inpp  vss  2f
-cwinpn  inpn  vss  2f
-cwinnp  innp  vss  2f
-cwinnn  innn  vss  2f
-cwoutp  outp  vss  4f
-cwoutn  outn  vss  4f
-cwvddl  vddl  vss  5f
-
 .ends
