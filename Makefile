@@ -39,31 +39,45 @@ startup-corners:
 cutoff-attempts: layout
 	python3 scripts/cutoff_attempts.py
 
+# DC gain with the source's common mode away from VCM at tt, slow and fast,
+# for the input common-mode tolerance of the port table, recorded in
+# records/input_cm.txt (signoff sim exits 1 where a point misses a row)
+INPUT_CM_SIM := $(SIM) ac --corner tt,slow,fast --at vcmoff=-40m,-30m,-20m,15m,20m -j 1 --out build/input_cm
+
+input-cm: layout
+	@{ echo "# input_cm.txt  DC gain against the source's common mode (written by make input-cm)"; \
+	   echo "# command: $(INPUT_CM_SIM)"; \
+	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ', with uncommitted edits')"; \
+	   $(INPUT_CM_SIM) 2>&1; echo "# exit status $$?"; } > records/input_cm.txt
+	@tail -8 records/input_cm.txt
+
+.PHONY: input-cm
+
 # block benches at the corner crossings, recorded in records/crossings.txt
 # about 35 CPU-minutes on 2 cores
-crossings:
+crossings: layout
 	python3 scripts/crossings.py
 
 # 100 Hz ripple on VDD at tt, slow and fast, recorded in records/supply_ripple.txt
-supply-ripple:
+supply-ripple: layout
 	python3 scripts/supply_ripple.py
 
 .PHONY: crossings supply-ripple
 
 # mismatch sweeps, 30 samples at signoff's default seed, recorded in records/
-# thd takes about 25 minutes on 3 cores, the others 6 to 8 minutes each
+# on 3 cores: startup about 17 minutes, vcm and fc about 5, thd about 24
 MISMATCH        := python3 scripts/mismatch_record.py --samples 30 --seed 0 --jobs 3
 MISMATCH_SWEEPS := startup vcm fc thd
 
 .PHONY: mismatch $(addprefix mismatch-,$(MISMATCH_SWEEPS))
 
 # every sweep is run and recorded even after one fails
-mismatch:
+mismatch: layout
 	@status=0; for s in $(MISMATCH_SWEEPS); do \
 	    $(MISMATCH) $$s --target mismatch-$$s || status=1; \
 	done; exit $$status
 
-$(addprefix mismatch-,$(MISMATCH_SWEEPS)):
+$(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout
 	$(MISMATCH) $(@:mismatch-%=%) --target $@
 
 # drawn FDDTA: GDS for sign-off and its picture
@@ -73,13 +87,18 @@ MAGIC_LOG := build/layout/magic.log
 
 .PHONY: layout layout-image
 
-# Magic exits with 0 even when the script stops, so the GDS is removed first
-# and must exist afterwards.
+# Magic exits with 0 even when the script stops, so the GDS is written to a
+# fresh file that must exist afterwards. It is then renamed into place, so
+# that a run started beside this one never finds the GDS missing or half
+# written.
+LAYOUT_TMP := build/layout/fddta.$$$$.gds
+
 layout:
-	@mkdir -p build/layout
-	rm -f $(FDDTA_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fddta.tcl < /dev/null > $(MAGIC_LOG) 2>&1 || true
-	@test -s $(FDDTA_GDS) || { tail -20 $(MAGIC_LOG); echo "layout/fddta.tcl wrote no $(FDDTA_GDS)"; exit 1; }
+	@mkdir -p build/layout build/gds
+	@tmp=$(LAYOUT_TMP); rm -f $$tmp; \
+	FDDTA_GDS=$$tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/fddta.tcl < /dev/null > $(MAGIC_LOG).$$$$ 2>&1 || true; \
+	if test -s $$tmp; then mv -f $$tmp $(FDDTA_GDS); mv -f $(MAGIC_LOG).$$$$ $(MAGIC_LOG); \
+	else tail -20 $(MAGIC_LOG).$$$$; rm -f $$tmp; echo "layout/fddta.tcl wrote no GDS"; exit 1; fi
 	@echo "wrote $(FDDTA_GDS)"
 
 layout-image: layout

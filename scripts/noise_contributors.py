@@ -103,7 +103,7 @@ def main():
 
     for freq, total, flicker, rows in table:
         print(f"{freq:.0f} Hz: input-referred {1e9 * total:.1f} nV/rtHz, "
-              f"{100 * flicker:.0f} % of power flicker (schematic, tt)")
+              f"{100 * flicker:.0f} % of power flicker (tt)")
         for density, key in rows[: args.top]:
             share = 100 * (density / total) ** 2
             print(f"  {key:<28s} {1e9 * density:8.1f} nV/rtHz  {share:5.1f} % of power")
