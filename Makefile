@@ -47,7 +47,7 @@ INPUT_CM_SIM := $(SIM) ac --corner tt,slow,fast --at vcmoff=-40m,-30m,-20m,15m,2
 input-cm: layout
 	@{ echo "# input_cm.txt  DC gain against the source's common mode (written by make input-cm)"; \
 	   echo "# command: $(INPUT_CM_SIM)"; \
-	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ', with uncommitted edits')"; \
+	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff ':!signoff/pending' || echo ', with uncommitted edits')"; \
 	   $(INPUT_CM_SIM) 2>&1; echo "# exit status $$?"; } > records/input_cm.txt
 	@tail -8 records/input_cm.txt
 

@@ -2,10 +2,12 @@
 Design notes
 ============
 
-These notes record each design failure met while building the first cut of
-spar-ladder, with its cause and its fix, and the attempts made on rows that
-are still unmet. Every figure comes from the schematic with estimated wire
-loads, and names the bench and corner that produced it.
+These notes record each design failure met while building spar-ladder, with
+its cause and its fix, and the attempts made on rows that are still unmet.
+Each figure names the bench and corner that produced it. Figures of the
+first cut come from the schematic with estimated wire loads. Later figures
+come from the filter with the FDDTA extracted from its layout and the other
+blocks as schematics, unless a section says otherwise.
 
 1. FDDTA
 ========
@@ -21,21 +23,28 @@ device is 0.84/12 um. Every pfet size is run at ss before it is used.
 1.2 Inversion coefficient above the plan
 ----------------------------------------
 
-With NMOS strings of 4 x 0.42/20 um the measured gm/Id is 21.8 /V against
-30.4 /V in deep weak inversion, which puts the NMOS near IC 0.5 rather than
+With NMOS strings of 4 x 0.42/20 um the measured gm/Id was 21.8 /V against
+30.4 /V in deep weak inversion, which put the NMOS near IC 0.5 rather than
 0.3. The PMOS gm/Id has no weak-inversion plateau in the kit's model, so its
-IC cannot be read. The strings were sized on measured c3/c1 and VDDL instead
-(fddta_block: c3/c1 of 8.95, 9.32 and 7.70 per V2 at tt, slow and fast).
-Lengthening the PMOS string from 2 to 4 units lowered c3/c1 at slow from 11.3
+IC cannot be read. The strings are therefore sized on measured c3/c1, VDDL
+and the Gm change with input common mode (section 1.7). Lengthening the PMOS
+string of the first cut from 2 to 4 units lowered c3/c1 at slow from 11.3
 to 9.3 per V2 for 40 mV more VDDL.
+
+The slope factor in Gm = 2 Isc/(n UT) is an effective value here, the
+harmonic mean of the NMOS and PMOS factors in moderate inversion. From the
+fddta_block run at tt it is 2.10 for the first cut (Isc 0.904 nA) and 2.25
+for the present strings (Isc 0.970 nA, extracted FDDTA), against 1.36 and
+about 2 for the two devices in weak inversion.
 
 1.3 Rail and VCM spread narrower than planned
 ---------------------------------------------
 
-The block run finds VDDL at 1.319, 1.395 and 1.196 V and VCM at 0.430, 0.477
-and 0.376 V (tt, slow, fast), where the plan expected about 0.8 V and 0.21 V
-at fast. The OTA ceiling at fast is correspondingly less tight (startup at
-fast: pass gate 0.837 V, ceiling 1.112 V).
+The block run finds VDDL at 1.341, 1.419 and 1.218 V and VCM at 0.467, 0.512
+and 0.416 V (fddta_block on the extracted FDDTA at tt, slow and fast), where
+the plan expected about 0.8 V and 0.21 V at fast. The OTA ceiling at fast is
+correspondingly less tight. The first cut's strings sat 22 mV lower at slow
+(1.395 V).
 
 1.4 Identical loads leave mismatch to set the load conductance
 --------------------------------------------------------------
@@ -58,14 +67,147 @@ integration, and the filter's power bench averages the supply current over
 1.6 Noise contributors
 ----------------------
 
-The noise bench integrates 29.5 uVrms from 1 to 250 Hz at tt, near the
-plan's 35 uVrms white estimate. The contributor run (make noise-contributors)
-finds 2.33 uV/rtHz at 10 Hz, 54 % of it flicker, and 2.08 uV/rtHz at 200 Hz,
-5 % flicker. The eight largest groups at both frequencies are the NMOS and
-PMOS strings of the four ladder FDDTAs; at 200 Hz FDDTA D alone gives 45 % of
-the power, since its noise current enters at the output node. The tuning loop,
+The noise bench integrates 31.1 uVrms from 1 to 250 Hz at tt on the extracted
+FDDTA, near the plan's 35 uVrms white estimate. The first cut read 29.5 uVrms
+on a decade grid that stopped at 223.9 Hz, and 31.6 uVrms once the grid ends
+at 250 Hz. The contributor run (make noise-contributors) finds 2.40 uV/rtHz
+at 10 Hz, 60 % of it flicker, and 2.03 uV/rtHz at 200 Hz, 6 % flicker. The
+eight largest groups at both frequencies are the NMOS and PMOS strings of the
+four ladder FDDTAs. At 10 Hz the PMOS strings give 63 % of the power, since
+the NMOS strings now carry twice the gate area. At 200 Hz FDDTA D alone gives
+44 %, since its noise current enters at the output node. The tuning loop,
 bias and source resistors fall outside the eight largest groups, because the
 rail's noise reaches the output mostly as common mode.
+
+1.7 Gm against input common mode
+--------------------------------
+
+Only the input ports of A and B see the source's common mode, so a source
+10 mV above VCM moved the first cut's DC gain from -0.14 to +0.47 dB at tt
+(ac bench, vcmoff = 10 mV), 0.03 dB inside the row. The cause is in the unit
+inverter. With In = Ip the change of its gm with gate level is
+(gmn an - gmp ap)/(gmn + gmp), where a = d(ln gm)/dV. In weak inversion
+a = 1/(n UT), and the NMOS factor (1.36) lies well below the PMOS factor
+(about 2), so the NMOS both carries more gm and changes it faster. Pushing
+the NMOS toward strong inversion lowers its gm/Id and its a together.
+
+The attempts below were made at block level first: fddta_block prints
+gm_cm_pct_mv, the change of port-1 Gm for its common mode 10 mV above and
+below VCM with the outputs held at VCM, divided by 20 mV. Each variant is a
+copy of the tree with only spice/fddta_inv.spice changed, run at tt, slow and
+fast on the schematic. VDDL must stay under the fddta_headroom row
+(1.45 V at slow) and c3/c1 must not rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strings (NMOS; PMOS)
+     - Gm change (%/mV) tt, slow, fast
+     - c3/c1 (1/V2) tt, slow, fast
+     - VDDL at slow (V)
+   * - First cut: 4 x 0.42/20; 4 x 0.42/15
+     - 0.571, 0.580, 0.547
+     - 8.95, 9.32, 7.70
+     - 1.395
+   * - Attempt 1, longer NMOS: 5 x 0.42/20; 4 x 0.42/15
+     - 0.484, 0.487, 0.469
+     - 7.84, 8.10, 6.78
+     - 1.407
+   * - Attempt 2, shorter PMOS: 4 x 0.42/20; 3 x 0.42/15
+     - 0.501, 0.491, 0.490
+     - 9.55, 10.06, 8.14
+     - 1.376
+   * - Attempt 3: 6 x 0.42/20; 4 x 0.42/15
+     - 0.410, 0.408, 0.403
+     - 7.00, 7.17, 6.06
+     - 1.417
+   * - 6 x 0.42/20; 3 x 0.42/15
+     - 0.339, 0.319, 0.346
+     - 7.65, 7.97, 6.54
+     - 1.399
+   * - 8 x 0.42/20; 4 x 0.42/15
+     - 0.287, 0.279, not run
+     - 5.78, 5.86, not run
+     - 1.435
+   * - Adopted: 8 x 0.42/20; 4 x 0.42/11.25
+     - 0.247, 0.226, 0.257
+     - 6.30, 6.54, 5.40
+     - 1.419
+
+A longer NMOS lowers both the sensitivity and c3/c1 at the cost of rail, and
+a shorter PMOS buys the rail back. Odd unit counts cannot be placed in an
+exact common centroid of four inverters, so the adopted PMOS string keeps
+four units and shortens each to 11.25 um. Single NMOS units longer than
+20 um fail with 'could not find a valid modelname' (nfet_01v8_lvt has no bin
+there), so the string grows to eight units. The adopted row is the extracted
+FDDTA (signoff run of the FDDTA's configuration); the schematic gives the
+same figures to three digits.
+
+In the filter the adopted strings move the DC gain at tt to +0.21 dB for a
+source 10 mV above VCM and -0.26 dB 10 mV below (ac on the schematic, before
+the capacitors were trimmed again), against +0.47 and -0.60 dB before. The
+dc_gain_input_cm row holds the DC gain row with the source 10 mV above and
+below VCM at every corner. c3/c1 at ff, R and C low, 0 C and 1.98 V falls from
+11.3 to 8.3 /V2 (fddta_block, schematic), which brings that crossing inside
+the fddta_linearity row. The negative side is flat: at 20 and 30 mV below
+VCM the DC gain reads about -0.3 and -0.2 dB, because the inverter's gm
+passes through a minimum below its trip point.
+
+1.8 Drawn FDDTA
+---------------
+
+layout/fddta.tcl places every unit with Magic's device generator and routes
+them with straight tracks that the script computes. The four arrays are each
+one column of units with a dummy at each end: the input NMOS and the load
+NMOS units (32 each) below, and the input PMOS and load PMOS units (16 each)
+above, with the metal3 buses between the two regions. Along each column the
+inverters A to D follow A B C D D C B A repeated, so every inverter's units
+sit in mirror pairs about the column's centre and all four share one
+centroid. Every unit spans the full width of its array, so a gradient across
+the width is common to all. The dummies have gate, source and drain on the
+array's rail, and LVS drops them.
+
+The cell is 3668 um2 (fddta.area_um2) with 862 fF of extracted wiring
+(fddta.wiring_fF), both from the signoff run of the FDDTA's configuration.
+On the extracted FDDTA the block run reads A0 of 181.7, 177.5 and 183.7 and
+c3/c1 of 6.30, 6.54 and 5.40 per V2 (tt, slow, fast), equal to the
+schematic's within 0.1 %. The port capacitances rise by about 28 % (cin
+492 fF against 386 fF at tt). With the first cut's MIM plates the cutoff at
+tt read 238.1 Hz on the schematic of the adopted strings and 234.1 Hz on the
+extracted FDDTA, so the plates were trimmed again on the extracted FDDTA
+(ac at tt: 240.0 Hz).
+
+The failures met while drawing:
+
+- A helper named snap hid Magic's own command and the script stopped. It
+  was renamed.
+- Via1 on the 0.23 um gate strip broke the via enclosure rule (512 DRC
+  errors). A metal1 pad under each gate via fixed it, and a metal2 pad under
+  each via2 fixed the same fault one level up.
+- Risers from the NMOS and PMOS arrays to the buses met at the same x, and
+  LVS found inpp shorted to three other nets. Nets that leave an NMOS array
+  now sit on the left of its tracks and those of a PMOS array on the right,
+  and the script stops if two risers come within one track pitch. After the
+  PMOS string was shortened the PMOS region is moved 0.4 um to the right
+  (p_offset) for the same reason.
+- The first floorplan put the four arrays side by side, with buses about
+  80 um long (674 fF of wiring, 48 fF between outp and outn). Stacking the
+  NMOS and PMOS regions shortened them. Most of the rest is the gate strips
+  and the stubs over the channels, which a wider track pitch barely moved.
+
+1.9 Planted faults after the drawing
+------------------------------------
+
+Once the FDDTA is drawn the filter simulates its extracted netlist, so the
+first circuit fault, which made one cross-coupled load self-connected in the
+FDDTA's schematic, no longer reached any run of the filter. The same slip is
+now the layout fault (the load table of the layout script, caught by LVS in
+the FDDTA's configuration), and the filter's circuit fault copies node 2 onto
+the feedback port of FDDTA D, which removes the load termination and is
+caught by the DC gain row. Two other circuit slips were tried and not kept:
+D's feedback port with its outputs crossed leaves the operating point
+symmetric, so the ac bench still reads -0.04 dB, and A's input port crossed
+leaves no -3 dB point for the ac bench to find, so the run gives no figure.
 
 2. Bias and error OTA
 =====================
@@ -138,9 +280,14 @@ inverter.
 ------------------
 
 With the OTA at gm 21 nS and 40 pF at the pass gate the loop crosses over at
-151, 153 and 131 Hz with 61.1, 58.7 and 65.5 degrees of margin (loop at tt,
-slow and fast), below the planned 500 Hz. Power-up still settles in 3.8, 4.8
-and 2.9 ms (startup) because the start-up branch does the slewing.
+140, 133 and 122 Hz with 55.7, 54.8 and 61.0 degrees of margin (loop at tt,
+slow and fast, in the signoff run of the filter with the FDDTA extracted),
+below the planned 500 Hz. The first cut, on the schematic FDDTA with its
+shorter strings, read 61.1, 58.7 and 65.5 degrees. The margin fell with the
+resized strings and the drawing together; the two were not run apart. Power-up still settles in
+4.0, 4.9 and 3.3 ms (startup) because the start-up branch does the slewing.
+The least margin over the crossings is 50.1 degrees, for ff with R and C
+high at 70 C and 1.98 V (section 5.1).
 
 3.3 Tuning error budget
 -----------------------
@@ -178,15 +325,38 @@ The OTA's term was 0.3 % with the first OTA and would have been about 7 %
 with the twentyfold degeneration of the plan, which multiplies the offset
 of the load mirror by the same factor.
 
+3.4 Supply rejection
+--------------------
+
+make supply-ripple puts 100 Hz ripple on VDD, with the tuning loop closed
+and the input at DC, and records the rejection at VDDL, VCM, the output
+common mode and the differential output (records/supply_ripple.txt, FDDTA
+extracted). With no mismatch VDDL rejects it by 45.0, 25.3 and 45.9 dB at
+tt, slow and fast, VCM by 51.2, 32.2 and 52.1 dB and the output common mode
+by 52.1, 32.3 and 53.1 dB. At slow the pass device has only about 0.2 V
+across it (VDDL 1.405 V from 1.62 V), so its output conductance passes more
+of the ripple, and the loop's gain at 100 Hz, close to its crossover, does
+little to remove it. The differential output needs mismatch to see the
+ripple at all: over 10 samples a corner it rejects it by at least 96.2,
+76.6 and 99.0 dB. No row of the specification holds supply rejection; the
+figures go to the datasheet.
+
 4. Cutoff over the corners
 ==========================
 
 The loop makes fc proportional to 1/(R*C). With res_high_po and MIM, R*C
 moves by about 1.25 and 0.78 of nominal at the slow and fast corners, a
 spread of 1.6:1 against the row's 300/200 = 1.5:1 window, so no centring of
-the typical cutoff can meet both ends. The attempts below are ac bench runs
-(signoff sim, schematic) at tt, slow and fast, attempts 2 and 3 in a copy of
-the tree with only the tuning resistor changed.
+the typical cutoff can meet both ends. Over the specification's full ranges
+the temperature crossings widen it to 1.72:1: the slow process with R and C
+high at 70 C and 1.62 V, and the fast process with R and C low at 0 C and
+1.98 V.
+
+Each attempt below is a copy of the tree with only the tuning resistor of
+spice/tune.spice changed, run with the ac bench at tt, slow and fast and at
+the two temperature crossings on the extracted FDDTA. make cutoff-attempts
+writes one record per attempt (records/cutoff_attempt_1.txt to _3.txt) with
+the netlist lines and the command of each case.
 
 .. list-table::
    :header-rows: 1
@@ -196,31 +366,105 @@ the tree with only the tuning resistor changed.
      - tt (Hz)
      - slow (Hz)
      - fast (Hz)
+     - slow at 70 C (Hz)
+     - fast at 0 C (Hz)
    * - 1
      - res_high_po (2 x 460.6 um at w = 1 um), capacitors trimmed to 240 Hz
        at tt
-     - 240.2
-     - 192.8
-     - 307.3
+     - 240.0
+     - 193.3
+     - 305.6
+     - 186.9
+     - 316.2
    * - 2
      - n-diffusion resistor (res_generic_nd, 2 x 1271 um at w = 1 um),
        whose corners are +/-10 % and whose temperature coefficient is
        1.42e-3 /K against 0.51e-3 /K, so its drift partly cancels the
        cold slow and hot fast corners
-     - 240.3
-     - 212.0
-     - 271.9
+     - 240.1
+     - 212.4
+     - 269.9
+     - 193.1
+     - 296.6
    * - 3
      - each half of R made of equal parts of res_high_po (230.2 um) and
        res_generic_nd (635.5 um) in series
-     - 240.0
-     - 201.7
-     - 288.2
+     - 239.8
+     - 202.2
+     - 286.4
+     - 189.8
+     - 305.7
 
-Attempts 2 and 3 meet the row at all three corners, with 12 Hz and 1.7 Hz
-of margin at slow. Both replace some or all of the res_high_po that the
-specification names for the tuning resistor, so the filter keeps
-res_high_po, and the row stays unmet at fast and slow until that choice is
-made. The n-diffusion resistor adds a junction to the substrate along each
-half; its leakage at 70 C and its voltage coefficient (not modelled) would
-need checking before it is adopted.
+Attempts 2 and 3 meet the row at the three locked corners, but the
+temperature coefficient that helps there works against the row at the
+crossings: both miss at the slow process with R and C high at 70 C, and
+attempt 3 also at the fast process with R and C low at 0 C. No resistor of
+the kit closes the row over the full ranges without trim, so the filter
+keeps res_high_po and the row stays unmet, printed with its figures. The
+first cut's figures on the schematic were 240.2, 192.8 and 307.3 Hz for
+attempt 1, and the n-diffusion resistor adds a junction to the substrate
+along each half whose leakage at 70 C and voltage coefficient are not
+modelled.
+
+5. Crossings and mismatch
+=========================
+
+5.1 Corner crossings
+--------------------
+
+make crossings runs fddta_block, ota5t_block, bias_block, loop, ac (with
+the source's common mode at VCM and 10 mV either side), thd and startup once
+at each crossing of the specification's ranges: the slow corner itself; ff
+at 70 C and 1.62 V with R and C low; ss with R and C low and ff with R and C
+high; sf and fs at 1.8 V and 27 C; and the two temperature crossings of the
+cutoff (ss, R and C high, 70 C, 1.62 V; ff, R and C low, 0 C, 1.98 V). The
+FDDTA is extracted in every run. records/crossings.txt holds every figure
+and signoff's line for each row missed.
+
+Only the cutoff misses. It reads 193.3 Hz at slow, 305.8 Hz for ff hot at
+1.62 V, 323.6 Hz for ss with R and C low, 182.5 Hz for ff with R and C
+high, 186.9 and 316.2 Hz at the temperature crossings, and 240.0 and
+240.1 Hz at sf and fs. The passive-against-transistor crossings are the
+widest, 1.77:1, because the tuning loop leaves a residue of about 2 % that
+follows the transistors and the supply: with R and C low at 0 C the cutoff
+is 323.6 Hz with ss transistors at 1.62 V and 316.2 Hz with ff at 1.98 V.
+
+Every other row holds at every crossing. The least margins are the loop's
+phase margin, 50.1 degrees for ff with R and C high (crossover 145 Hz), the
+OTA's room above the pass gate, 0.25 V in the same case, and THD, 0.69 % at
+slow. c3/c1 reads 8.32 per V2 for ff with R and C low at 0 C (fddta_block,
+extracted), inside the project's row of 10, where the first cut read 11.3,
+and THD there is 0.41 %. The DC gain with the source 10 mV off VCM stays
+within -0.32 and +0.26 dB.
+
+The OTA and bias benches hold their inputs at the replica level and the pass
+gate, which the benches' own table gives only for tt, slow and fast. Each
+crossing takes both levels from its own startup run instead, and the
+record lists them.
+
+5.2 Mismatch
+------------
+
+make mismatch runs four sweeps of 30 samples at signoff's default seed, each
+on the extracted FDDTA, and records every sample, failures included.
+
+- Power-up at slow (records/mismatch_startup.txt): every sample settles, in
+  4.30 to 5.03 ms, and every sample is unlatched at 20.1 ms. The replica
+  balance, rp - rn of the replica outputs, has a sigma of 0.22 mV (worst
+  +0.43 mV), near the error OTA's own offset sigma of 0.27 mV (section
+  2.4), which the loop holds across the replica outputs.
+- VCM against the ladder's trip point at slow (records/mismatch_vcm.txt):
+  VCM less the mean common mode of the ladder's three node pairs has a
+  sigma of 1.90 mV (worst +4.5 mV), and the cutoff a sigma of 4.0 Hz about
+  193.4 Hz. A fit of the cutoff against that error gives -0.38 %/mV with a
+  correlation of -0.35, so the VCM error explains only a part of the spread;
+  the rest is the replica and the mirrors.
+- Cutoff at typical (records/mismatch_fc.txt): 240.1 Hz with a sigma of
+  5.3 Hz (2.2 %), 231.4 to 249.4 Hz. The kit's mismatch section varies
+  neither the res_high_po sheet nor the MIM density, so this is the tuning
+  term alone, against 3.2 % from the budget of section 3.3. The corner terms
+  of the nominal runs are -19.5 % at slow and +27.3 % at fast; widened by
+  three sigma of the tuning term they give 180.6 to 325.8 Hz.
+- THD at slow (records/mismatch_thd.txt): 0.70 % with a sigma of 0.04 %,
+  0.61 to 0.77 %, against the nominal 0.69 %, so mismatch leaves the
+  margin to the 1 % row nearly whole.

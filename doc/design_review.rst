@@ -5,10 +5,12 @@ Design review
 The plan of spar-ladder was reviewed before design work against the
 specification alone, by hand calculation, and a second reading of the plan
 followed, also without simulation. Rows 1 to 9 come from the first review and
-rows R1 and R2 from the second. Each finding that held is listed below with
+rows R1 and R2 from the second. Rows 10 to 15 come from a review of the first
+transistor-level cut, which ran its own decks on the schematic at the three
+corners and at the crossings. Each finding that held is listed below with
 the case that fails, its severity, the fix and the run that covers it.
-Figures quoted as measured come from the schematic at the typical corner
-unless a corner is named.
+Figures quoted as measured come from the typical corner unless a corner is
+named, on the extracted FDDTA where the fix came after the drawing.
 
 1. Findings
 ===========
@@ -29,7 +31,8 @@ The table below holds one row for each finding.
        the DC gain falls to about -2.5 dB and the step overshoot below 4 %.
      - breaks dc_gain
      - All eight inverters are the same strings, so gm7/gm5 = 1.0 and A0 is
-       set by output conductance (about 110 at every corner). The replica,
+       set by output conductance (178 to 184 at the three corners on the
+       extracted FDDTA). The replica,
        whose outputs are not terminated, carries a self-connected guard
        inverter on each output. A lone FDDTA with free outputs latched in
        4 of 10 slow mismatch samples, which confirms that the guard is needed.
@@ -39,9 +42,10 @@ The table below holds one row for each finding.
      - The ladder in deep weak inversion distorts 2 to 3 % at 50 Hz,
        100 mVpp.
      - breaks thd
-     - Inverters run near IC 0.5 (NMOS) with the PMOS string lengthened,
-       which lowers c3/c1 to 8 to 9 per V2.
-     - thd at every corner; make fddta-corners (c3/c1)
+     - Inverters run with the NMOS in moderate inversion (strings of eight
+       0.42/20 units) and PMOS strings of four 0.42/11.25 units, which
+       lowers c3/c1 to 5.4 to 6.5 per V2 at the three corners.
+     - thd at every corner; fddta_linearity row; make crossings
    * - 3
      - At power-up the replica has no rail, both its outputs sit at VSS, and
        the OTA's offset decides the sign. A wrong-sign slow sample leaks pA
@@ -50,23 +54,25 @@ The table below holds one row for each finding.
      - A start-up branch senses VDDL with an lvt NMOS and pulls the pass gate
        down with about 80 nA until VDDL passes about 0.44 V.
      - startup at every corner; offset.unlatched over 30 slow samples;
-       a recorded start-up mismatch target is planned for the next step
+       make mismatch-startup (records/mismatch_startup.txt)
    * - 4
      - With the OTA's full gm the pass-gate pole needs 200 to 400 pF for a
        1 to 2 kHz crossover.
      - breaks loop_margin
      - The OTA runs from a 2 nA tail with no degeneration (gm about 21 nS),
-       which with 40 pF at the pass gate crosses over at 130 to 160 Hz with
-       59 to 66 degrees of margin.
+       which with 40 pF at the pass gate crosses over at 122 to 140 Hz with
+       55 to 61 degrees of margin at the three corners (50 degrees at the
+       worst crossing) on the extracted FDDTA.
      - loop at every corner; startup.settle_ms
    * - 5
      - At the fast corner the OTA's output ceiling can sit below the pass
        gate that the load needs, so regulation is lost.
      - costs margin
      - Input pair W/L = 1 with its bulk on VDD, and a 0.84/12 pass device.
-       VCM at fast came out at 0.38 V, not 0.21 V, which also helps.
+       VCM at fast came out at 0.42 V, not 0.21 V, which also helps; the
+       least room above the pass gate over the crossings is 0.25 V.
      - startup prints VDDL, pass gate, OTA tail, ceiling and their
-       difference at every corner
+       difference at every corner; make crossings
    * - 6
      - Mismatch of small R feed copies moves VCM by about 3 mV, and the
        replica's Gm by about 3 % against the ladder's.
@@ -74,14 +80,14 @@ The table below holds one row for each finding.
      - Copies are self-cascoded units of at least 100 um2 (rtop - rbot sigma
        1.25 nA at slow). VCM comes from 24 copies of the FDDTA inverter
        (about 22 nA) so that it equals the ladder's trip point.
-     - bias_block mismatch run; a recorded mismatch target at the slow
-       corner printing VCM error and fc per sample is planned for the next
-       step
+     - bias_block mismatch run; make mismatch-vcm
+       (records/mismatch_vcm.txt)
    * - 7
      - White noise of 32 q Isc per FDDTA, two on node 1, is about three
        times the plan's figure.
      - costs noise margin
-     - Budget raised; every device is at least 25 um2.
+     - Budget raised; every NMOS string has 67 um2 of gate and every PMOS
+       string 19 um2.
      - noise at typical; make noise-contributors (10 Hz and 200 Hz)
    * - 8
      - The replica's sinh law expands, so the loop sets Gm about 2.4 % low,
@@ -97,8 +103,8 @@ The table below holds one row for each finding.
      - wrong datasheet figures
      - The datasheet spread is to be given as a sum of corner and tuning
        terms plus mismatch runs.
-     - a recorded mismatch target of the ac bench at typical is planned for
-       the next step
+     - make mismatch-fc (records/mismatch_fc.txt) beside the corner and
+       tuning terms
    * - R1
      - Degenerating the error OTA twentyfold multiplies its offset, which the
        loop holds across the replica outputs and which moves the cutoff.
@@ -119,4 +125,67 @@ The table below holds one row for each finding.
        the netlist (NMOS 4 x 0.42/20, PMOS 4 x 0.42/15), so layout can place
        them in common centroid and LVS compares them one for one.
      - fddta_linearity and fddta_headroom rows (fddta_block at every
-       corner); the layout and its LVS come in the next step
+       corner); LVS of the drawn FDDTA in its own configuration, which
+       compares the 96 series units one for one
+   * - 10
+     - Over the specification's full ranges R*C spans 1.72:1, so the cutoff
+       reads about 186 Hz at ss, R and C high, 70 C, 1.62 V and about 318 Hz
+       at ff, R and C low, 0 C, 1.98 V. The n-diffusion resistor and the half
+       mix also miss at the first crossing. The crossings of passives
+       against transistors are wider still: 182.5 Hz at ff, R and C high,
+       70 C, 1.98 V and 323.6 Hz at ss, R and C low, 0 C, 1.62 V (make
+       crossings, extracted FDDTA).
+     - breaks cutoff
+     - None without trim. Three attempts are recorded with the crossing
+       figures (186.9 and 316.2 Hz with res_high_po); the design keeps
+       res_high_po and the row stays pending, printed as unmet.
+     - make cutoff-attempts (records/cutoff_attempt_1.txt to _3.txt);
+       make crossings; the cutoff row
+   * - 11
+     - A source 10 mV above VCM moved the DC gain to +0.47 dB at tt and
+       +0.49 dB at slow, and 30 mV to +2.1 dB, because the inverter's gm
+       changes about 0.6 %/mV with its gate level and only A and B see the
+       source's common mode.
+     - costs dc_gain margin
+     - Longer NMOS strings and shorter PMOS units cut the change to
+       0.23 to 0.26 %/mV with less c3/c1 and the rail within its row (design
+       notes 1.7). The README's port table gives the input common-mode
+       tolerance that holds the DC gain row.
+     - dc_gain_input_cm row (ac with the source 10 mV above and below VCM at
+       every corner); fddta_block prints gm_cm_pct_mv
+   * - 12
+     - The VCM bank and the replica guards used the unit inverter from the
+       FDDTA's own file, which the drawn FDDTA's flat extracted netlist
+       replaces.
+     - breaks every bench once drawn
+     - The unit inverter lives in spice/fddta_inv.spice, used by the FDDTA
+       schematic, the VCM bank and the guards.
+     - every bench at every corner runs with the FDDTA extracted
+   * - 13
+     - The noise grid stopped at 223.9 Hz (29.5 instead of 31.6 uVrms), and
+       the THD window held both end points, a floor near 0.1 % THD.
+     - wrong figures
+     - The noise grid is linear from 1 to 250 Hz, and the THD window is
+       half-open.
+     - noise and thd rows; the measurement code's known-answer tests are
+       not built yet (listed in signoff/pending)
+   * - 14
+     - c3/c1 was 11.3 per V2 at ff, R and C low, 0 C, 1.98 V, above the
+       project's row of 10, with THD not run there. At slow the margin to
+       1 % THD was 17 % of amplitude.
+     - costs thd margin
+     - The resized strings of finding 11 give 8.3 per V2 at that crossing.
+       THD runs at every crossing and over 30 slow samples.
+     - make crossings (records/crossings.txt); make mismatch-thd
+       (records/mismatch_thd.txt); thd at every corner
+   * - 15
+     - 100 Hz ripple on VDD reaches VDDL at about -33 dB at slow, against
+       about -55 dB at tt, because the pass device has little voltage
+       across it. The differential output rejects it by far more.
+     - no row, datasheet figure
+     - None needed. On the extracted FDDTA VDDL rejects the ripple by
+       45.0, 25.3 and 45.9 dB at tt, slow and fast, the output common mode
+       by 52.1, 32.3 and 53.1 dB, and the differential output by at least
+       76.6 dB over 10 mismatch samples a corner (design notes 3.4). The
+       figures go to the datasheet.
+     - make supply-ripple (records/supply_ripple.txt)

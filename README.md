@@ -9,8 +9,9 @@ A replica loop sets VDDL so that every FDDTA's Gm equals 1/(N·k·R), which
 makes the cutoff follow the R·C product instead of the supply, the thresholds
 and the temperature.
 
-This is the first transistor-level cut. Every figure below comes from the
-schematic with estimated wire loads; the FDDTA is not drawn yet.
+The FDDTA is drawn (layout/fddta.tcl, with Magic and the kit's device
+generators) and every row of the filter runs on its extracted netlist; the
+bias, the tuning loop and the capacitors are simulated from their schematics.
 
 ## 1. Block diagram
 
@@ -38,9 +39,9 @@ The top cell `spar_ladder` (spice/spar_ladder.spice) has the ports below.
 
 | Port | Direction | Range | Function |
 |---|---|---|---|
-| INP, INN | input | VCM ± 50 mV | differential input, applied about VCM |
+| INP, INN | input | ± 50 mV differential, common mode VCM − 40 mV to VCM + 15 mV | differential input; its common mode over that range holds the DC gain row at tt, slow and fast |
 | OUTP, OUTN | output | VCM ± 50 mV | differential output, at most 1 pF per side, no DC load |
-| VCM | output | 0.38 to 0.48 V | common-mode level for the source ahead, a sense node |
+| VCM | output | 0.40 to 0.53 V over the crossings (0.42 to 0.51 V at the three corners) | common-mode level for the source ahead, a sense node |
 | IREF | input | 100 nA into the pin | reference current, returned to VSS |
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | 0 V | |
@@ -49,34 +50,48 @@ The top cell `spar_ladder` (spice/spar_ladder.spice) has the ports below.
 
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
-fast (ff, resistor and capacitor low, 1.98 V, 70 °C). All figures are from the
-schematic, taken from one `signoff run signoff/spar_ladder.toml` on the
-committed netlists; the last column names the bench within that run.
+fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
+one `signoff run signoff/spar_ladder.toml` on the committed netlists, with
+the FDDTA extracted from its layout and the other blocks as schematics; the
+last column names the bench within that run.
 
 | Row | Limit | tt | slow | fast | Run (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 240.2 | **192.8** | **307.3** | ac |
-| DC gain (dB) | -1.5 to +0.5 | -0.14 | -0.15 | -0.14 | ac |
-| Attenuation at 2 kHz (dB) | at least 40 | 55.1 | 60.8 | 48.7 | ac |
-| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.53 | 0.72 | 0.36 | thd |
-| Input noise, 1 to 250 Hz (uVrms) | at most 60 | 29.5 | | | noise |
-| Output offset sigma (mV) | at most 6 | | 2.25 (30 samples) | | offset |
+| -3 dB frequency (Hz) | 200 to 300 | 240.0 | **193.3** | **305.6** | ac |
+| DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.10 | -0.09 | ac |
+| DC gain, source 10 mV off VCM (dB) | -1.5 to +0.5 | -0.26 to +0.21 | -0.26 to +0.21 | -0.26 to +0.18 | ac |
+| Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.2 | 48.9 | ac |
+| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.48 | 0.69 | 0.27 | thd |
+| Input noise, 1 to 250 Hz (uVrms) | at most 60 | 31.1 | | | noise |
+| Output offset sigma (mV) | at most 6 | | 2.61 (30 samples) | | offset |
 | Samples unlatched | every one | | 30 of 30 | | offset |
-| Power from VDD (uW) | at most 1.2 | 0.603 | | | power |
-| Step overshoot (%) | 4 to 12 | 8.10 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 61.1 | 58.7 | 65.5 | loop |
-| Power-up settling (ms) | at most 20 | 3.8 | 4.8 | 2.9 | startup |
+| Power from VDD (uW) | at most 1.2 | 0.621 | | | power |
+| Step overshoot (%) | 4 to 12 | 8.53 | | | step |
+| Tuning loop phase margin (deg) | at least 45 | 55.7 | 54.8 | 61.0 | loop |
+| Power-up settling (ms) | at most 20 | 4.0 | 4.9 | 3.3 | startup |
 | Model cutoff error (%) | at most 5 | | | | model, not built yet |
-| VDDL (V) | | 1.318 | 1.380 | 1.213 | startup |
-| VCM (V) | | 0.430 | 0.471 | 0.383 | startup |
+| FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
+| FDDTA c3/c1 (1/V2) | at most 10 | 6.30 | 6.54 | 5.40 | fddta_block |
+| FDDTA rail for Gm = 33.3 nS (V) | at most 1.45 | 1.341 | 1.419 | 1.218 | fddta_block |
+| VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
+| VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
-Figures in bold miss their row.
+Figures in bold miss their row. The four FDDTA rows are the project's own
+and hold on the drawn FDDTA alone in its own configuration too
+(`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
 
 Rows still unmet, and the parts not built yet, are listed in signoff/pending
 with their reasons. The cutoff misses its window at slow and fast because the
 R·C product of the kit's res_high_po and MIM capacitor spreads more than the
-window allows. The three attempts made are recorded in the design notes,
-section 4 (Cutoff over the corners).
+window allows; over the crossings of the specification's ranges it spans
+182.5 to 323.6 Hz (records/crossings.txt). The three attempts made are
+recorded in the design notes, section 4 (Cutoff over the corners).
+
+The input common-mode range of the port table comes from `make input-cm`
+(records/input_cm.txt): the DC gain reads +0.40, +0.42 and +0.34 dB at tt,
+slow and fast with the source 15 mV above VCM, +0.62, +0.65 and +0.52 dB at
+20 mV above, and -0.13 to +0.16 dB at 40 mV below. Points below -40 mV were
+not run.
 
 ## 4. Use
 
@@ -95,18 +110,35 @@ on each configuration in signoff/:
 
     make test
 
+`make test` builds the FDDTA's GDS first (`make layout`, into build/gds/;
+it is never committed). `make layout-image` redraws doc/img/fddta_layout.png
+with KLayout's Python module (`$PYTHON_EXE`).
+
 The design-review runs are `make fddta-corners` (one FDDTA at each corner:
 VDDL, Gm, A0 and c3/c1), `make noise-contributors` (the largest
 input-referred noise groups at 10 Hz and 200 Hz) and `make startup-corners`
-(VDDL, pass gate, OTA tail and ceiling at each corner).
+(VDDL, pass gate, OTA tail and ceiling at each corner). The runs too long
+for CI write their results, failures included, under records/, each naming
+the command that made it:
+
+| Target | Record | Contents |
+|---|---|---|
+| `make crossings` | crossings.txt | every block bench at the crossings of the specification's ranges |
+| `make supply-ripple` | supply_ripple.txt | rejection of 100 Hz ripple on VDD at VDDL, VCM and the outputs |
+| `make mismatch` | mismatch_startup.txt, mismatch_vcm.txt, mismatch_fc.txt, mismatch_thd.txt | 30 fixed-seed samples each: power-up, VCM against the ladder's trip point, cutoff at typical, THD at slow |
+| `make input-cm` | input_cm.txt | DC gain against the source's common mode |
+| `make cutoff-attempts` | cutoff_attempt_1.txt to _3.txt | the three tuning-resistor attempts of the cutoff row |
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: fddta, ota5t, bias (leaf cells), tune, ladder, spar_ladder |
-| benches/ | ngspice decks of the sign-off rows and the block runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | noise-contributor report and its raw-file reader |
+| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias (leaf cells), tune, ladder, spar_ladder |
+| layout/ | fddta.tcl, the Magic script that draws the FDDTA |
+| benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps |
+| signoff/ | the sign-off configurations (filter, drawn FDDTA), the locked limits and the pending list |
+| sweeps/ | configurations of the crossing, supply-ripple and mismatch sweeps, which add corners or benches to the filter's |
+| scripts/ | the sweeps' drivers, the noise-contributor report and its raw-file reader, the cutoff attempts and the layout picture |
+| records/ | results of the runs too long for CI |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the layout picture |
