@@ -250,10 +250,11 @@ def moved(before, after):
     return sorted(name for name in set(before) | set(after) if before.get(name) != after.get(name))
 
 
-def write_record(path, command, started, tree, changed, netlists, corners, cases, lines, levels, limits):
-    out = [
+def record_head(title, command, started, tree, changed, netlists, config):
+    """Banner and run lines at the top of a record."""
+    return [
         "#---------------------------------------------------------------------",
-        "# crossings.txt  Block benches at the corner crossings",
+        f"# {title}",
         "#---------------------------------------------------------------------",
         f"command    {command}",
         f"date       {started}",
@@ -261,8 +262,15 @@ def write_record(path, command, started, tree, changed, netlists, corners, cases
         *([f"WARNING    these files changed during the run, so runs may mix versions: {' '.join(changed)}"]
           if changed else []),
         f"fddta      {fddta_netlist(netlists)} (signoff: {netlists or 'no netlist line printed'})",
-        f"config     {CONFIG}",
+        f"config     {config}",
         "",
+    ]
+
+
+def write_record(path, command, started, tree, changed, netlists, corners, cases, lines, levels, limits):
+    out = [
+        *record_head("crossings.txt  Block benches at the corner crossings", command, started, tree, changed,
+                     netlists, CONFIG),
         "1. Cases",
         "",
         "Each case runs every bench once, with no mismatch, in one signoff sim call a case.",

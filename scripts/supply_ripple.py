@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import ROOT, fddta_netlist, fingerprint, moved, parse, table, tree_state  # noqa: E402
+from crossings import ROOT, fingerprint, moved, parse, record_head, table, tree_state  # noqa: E402
 
 CONFIG = "sweeps/supply_ripple.toml"
 RUNS = "build/crossings"
@@ -108,17 +108,8 @@ def main(argv=None):
     mismatch_lines = table(rows, ["corner", *[node for _, node in NODES]])
 
     out = [
-        "#---------------------------------------------------------------------",
-        "# supply_ripple.txt  Rejection of 100 Hz ripple on VDD",
-        "#---------------------------------------------------------------------",
-        f"command    {command}",
-        f"date       {started}",
-        f"tree       {tree}",
-        *([f"WARNING    these files changed during the run, so runs may mix versions: {' '.join(changed)}"]
-          if changed else []),
-        f"fddta      {fddta_netlist(netlists)} (signoff: {netlists or 'no netlist line printed'})",
-        f"config     {CONFIG}",
-        "",
+        *record_head("supply_ripple.txt  Rejection of 100 Hz ripple on VDD", command, started, tree, changed,
+                     netlists, CONFIG),
         "The bench puts a small-signal source of 1 V at 100 Hz on VDD, with the tuning",
         "loop closed and the input at DC. Each figure is the ripple on VDD over the",
         "ripple at the node, in dB, so a larger figure is better and the node's ripple",
