@@ -4,6 +4,7 @@
 CONFIG  := signoff/spar_ladder.toml
 SIM     := signoff sim $(CONFIG)
 CORNERS := tt slow fast
+PYTHON  := build/venv/bin/python
 
 .PHONY: typical test fddta-corners noise-contributors startup-corners cutoff-attempts clean
 
@@ -14,13 +15,26 @@ typical:
 	$(SIM) power --corner tt
 
 # unit tests of the scripts, then the whole sign-off on every configuration
-test: layout
-	python3 -m unittest discover -s tests -v
+test: layout venv
+	$(PYTHON) -m unittest discover -s tests -v
 	@set -e; for c in signoff/*.toml; do \
 	    case $$c in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$c"; signoff run $$c; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Python environment of the measurement package, made again when
+# requirements.txt changes
+VENV_DONE := build/venv/installed.txt
+
+.PHONY: venv
+
+venv: $(VENV_DONE)
+
+$(VENV_DONE): requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
+	$(PYTHON) -m pip freeze > $@
 
 # design review runs
 # one FDDTA at each corner: VDDL for Gm = 33.3 nS, Gm, A0 and c3/c1
@@ -29,7 +43,7 @@ fddta-corners:
 
 noise-contributors:
 	$(SIM) noise_parts --corner tt
-	python3 scripts/noise_contributors.py
+	$(PYTHON) scripts/noise_contributors.py
 
 startup-corners:
 	@for c in $(CORNERS); do $(SIM) startup --corner $$c; done
@@ -80,6 +94,35 @@ mismatch: layout
 $(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout
 	$(MISMATCH) $(@:mismatch-%=%) --target $@
 
+# Verilog-A FDDTA model
+# OpenVAF compiles for the host's own CPU unless a target is given.
+MODEL_OSDI := build/model/fddta.osdi
+
+.PHONY: model model-thd
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/fddta.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
+
+# model THD against amplitude at 50 Hz, refitted at each corner in the same
+# run, beside the transistors' THD at 100 and 200 mVpp, recorded in
+# records/model_thd.txt; about 16 CPU-minutes on 2 cores
+MODEL_THD_SIM := $(SIM) model --corner tt,slow,fast --at thd_sweep=1 -j 1 --out build/model_runs/model_thd
+MODEL_THD_LOG := build/model_runs/model_thd.log
+
+model-thd: layout venv
+	@mkdir -p $(dir $(MODEL_THD_LOG))
+	@{ echo "# model_thd.txt  Model THD against amplitude beside the transistors' (written by make model-thd)"; \
+	   echo "# command: $(MODEL_THD_SIM)"; \
+	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- model spice benches signoff ':!signoff/pending' || echo ', with uncommitted edits')"; \
+	   echo "# thd_model_NNNmvpp_pct and thd_transistor_NNNmvpp_pct: THD of the model filter and of the"; \
+	   echo "# transistor filter for a differential 50 Hz tone of NNN mVpp. The bench gives dr_db at tt only."; \
+	   $(MODEL_THD_SIM) > $(MODEL_THD_LOG) 2>&1; status=$$?; \
+	   sed '/^model /{s/: /:\n    /;s/, /\n    /g}' $(MODEL_THD_LOG); echo "# exit status $$status"; } > records/model_thd.txt
+	@tail -12 records/model_thd.txt
+
 # drawn FDDTA: GDS for sign-off and its picture
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FDDTA_GDS := build/gds/fddta.gds
@@ -103,6 +146,13 @@ layout:
 
 layout-image: layout
 	"$${PYTHON_EXE:-python3}" scripts/layout_image.py
+
+# datasheet plots in doc/img/, from ac, noise and step runs under
+# build/plots/ and from records/model_thd.txt (make model-thd)
+.PHONY: plots
+
+plots: layout venv
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

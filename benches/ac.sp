@@ -44,6 +44,7 @@ echo "vcm_v = $&vcm_op"
 
 ac dec 50 0.1 10k
 let gain = db(v(outp) - v(outn))
+write ac.raw gain
 meas ac gdc find gain at=0.1
 let g3 = gdc - 3
 meas ac f3 when gain=$&g3 fall=1

@@ -34,6 +34,7 @@ con   outn 0  1p
 .control
 set num_threads=1
 noise v(outp,outn) vin lin 250 1 250
+write noise.raw noise1.inoise_spectrum
 setplot noise2
 let vn = inoise_total*1e6
 echo "noise_uvrms = $&vn"

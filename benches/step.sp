@@ -35,6 +35,7 @@ set num_threads=1
 save outp outn
 tran 10u 45m 0 20u uic
 let vo = v(outp) - v(outn)
+write step.raw vo
 meas tran vbefore avg vo from=24m to=25m
 meas tran vpeak max vo from=25m to=45m
 meas tran vfinal avg vo from=43m to=45m

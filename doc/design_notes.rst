@@ -468,3 +468,35 @@ on the extracted FDDTA, and records every sample, failures included.
 - THD at slow (records/mismatch_thd.txt): 0.70 % with a sigma of 0.04 %,
   0.61 to 0.77 %, against the nominal 0.69 %, so mismatch leaves the
   margin to the 1 % row nearly whole.
+
+6. Model
+========
+
+6.1 Fit at the loop's rail
+--------------------------
+
+The model bench takes VDDL and VCM from a 12 ms power-up of the tuning block
+alone, refusing the run unless both moved less than 1 mV over its last 2 ms,
+and fits the model from the FDDTA block held at that rail: Gm and the
+offset from a small sweep of the first port, Vs from c3/c1 of a wider one,
+go and gcm from sweeps of the outputs, and cin and cout from an AC run. The
+model's common-mode target is the trip point of a self-connected copy in the
+same run, about 0.2 mV from the loop's VCM. With these the model's cutoff
+lies within 0.27 % of the transistors' at the three corners (model bench,
+FDDTA extracted).
+
+6.2 Distortion reads high
+-------------------------
+
+The model's THD at 100 and 200 mVpp reads 6 to 11 % above the transistors'
+at every corner (records/model_thd.txt). Its cause was not run down. The
+fitted sinh takes its cubic term from the first port's sweep alone, and the
+loads' own compression is not modelled. The 1 %-THD amplitude behind the
+dynamic range is therefore a little pessimistic.
+
+6.3 OpenVAF targets the host
+----------------------------
+
+OpenVAF compiles for the host's own processor unless told otherwise, which
+the project's build rules forbid, so every compile passes --target_cpu
+generic.

@@ -11,10 +11,11 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_raw import RawError, read_ascii_raw  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spar_measure.raw import RawError, read  # noqa: E402
 
-DEFAULT_RAW = "build/signoff/spar_ladder.sim.noise_parts/spec/noise_parts/tt/noise_parts.raw"
+DEFAULT_RAW   = "build/signoff/spar_ladder.sim.noise_parts/spec/noise_parts/tt/noise_parts.raw"
+SPECTRUM_PLOT = "Noise Spectral Density Curves"
 
 # device totals only: onoise.m.<path> or onoise_<name>, no component suffix
 DEVICE = re.compile(r"^onoise(?:\.m\.|_)(?P<path>[^.]+(?:\.[^.]+)*?)$")
@@ -96,9 +97,9 @@ def main():
     args = parser.parse_args()
 
     try:
-        table = contributors(read_ascii_raw(args.raw))
-    except (OSError, RawError) as error:
-        print(f"error: {args.raw}: {error}", file=sys.stderr)
+        table = contributors(read(args.raw, plot=SPECTRUM_PLOT).vectors)
+    except RawError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     for freq, total, flicker, rows in table:

@@ -3,45 +3,35 @@
 #---------------------------------------------------------------------
 import os
 import sys
-import tempfile
 import unittest
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from noise_contributors import contributors, group_of  # noqa: E402
-from spice_raw import RawError, parse_ascii_raw, read_ascii_raw  # noqa: E402
+from noise_contributors import SPECTRUM_PLOT, contributors, group_of  # noqa: E402
+from spar_measure.raw import RawError, read  # noqa: E402
 
 CASE = os.path.join(ROOT, "tests", "cases", "noise_small_raw.txt")
 
 
+def case_vectors():
+    return read(CASE, plot=SPECTRUM_PLOT).vectors
+
+
 class RawReader(unittest.TestCase):
     def test_columns(self):
-        columns = read_ascii_raw(CASE)
-        self.assertEqual(columns["frequency"], [10.0, 200.0])
-        self.assertEqual(columns["onoise_spectrum"], [1e-6, 5e-7])
+        vectors = case_vectors()
+        np.testing.assert_array_equal(vectors["frequency"], [10.0, 200.0])
+        np.testing.assert_array_equal(vectors["onoise_spectrum"], [1e-6, 5e-7])
 
-    def test_truncated_file_fails(self):
-        with open(CASE, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-        for cut in (len(lines) - 1, len(lines) - 7, 9):
-            with self.subTest(cut=cut), self.assertRaises(RawError):
-                parse_ascii_raw(lines[:cut])
-
-    def test_garbled_value_fails(self):
-        with open(CASE, encoding="ascii") as handle:
-            text = handle.read().replace("8.000000000000000e-07", "8.0e-0x")
-        with tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False) as handle:
-            handle.write(text)
-        try:
-            with self.assertRaises(RawError):
-                read_ascii_raw(handle.name)
-        finally:
-            os.unlink(handle.name)
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(OSError):
-            read_ascii_raw(os.path.join(ROOT, "tests", "cases", "absent.raw"))
+    def test_missing_vector_fails(self):
+        vectors = case_vectors()
+        del vectors["inoise_spectrum"]
+        with self.assertRaises(RawError):
+            contributors(vectors)
 
 
 class Grouping(unittest.TestCase):
@@ -51,7 +41,7 @@ class Grouping(unittest.TestCase):
         self.assertEqual(group_of("xdut.xtune.xopen.xr7.xi2.xna.msky130_fd_pr__nfet_01v8_lvt"), "tune replica, nfet")
 
     def test_input_referred_known_answer(self):
-        table = contributors(read_ascii_raw(CASE))
+        table = contributors(case_vectors())
         freq, total, flicker, rows = table[0]
         self.assertEqual(freq, 10.0)
         # gain 2 at 10 Hz: 0.8 uV and 0.6 uV at the output are 0.4 and 0.3 uV at the input

@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+#---------------------------------------------------------------------
+# model_bench.py  FDDTA model fit and filter comparison
+#---------------------------------------------------------------------
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from spar_measure import raw, response, thd
+from spar_measure.errors import MeasureError
+
+#---------------------------------------------------------------------
+# Settings
+#---------------------------------------------------------------------
+MODEL_SOURCE  = ROOT / "model" / "fddta.va"
+LADDER_SOURCE = ROOT / "spice" / "ladder.spice"
+DECKS         = ROOT / "benches"
+
+TONE_HZ         = 50
+THD_TARGET_PCT  = 1.0
+BISECTION_RUNS  = 12
+BRACKET_MVPP    = (25.0, 800.0)
+SWEEP_MVPP      = range(50, 401, 50)
+TRANSISTOR_MVPP = (100, 200)
+JOBS            = 2
+
+# tuning loop settled when both levels move less than this over the
+# last two windows of the ramp run
+SETTLED_V       = 1e-3
+TUNE_WINDOWS_S  = ((8e-3, 10e-3), (10e-3, 12e-3))
+
+# run folder files that the decks include
+MODEL_CARD      = "fddta_model.spice"
+MODEL_LADDER    = "ladder_model.spice"
+MODEL_OSDI      = "fddta.osdi"
+
+# ngspice log lines that void a run
+FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                    r"unable to open|could not find a valid modelname|undefined parameter|"
+                    r"no such (command|vector)|unknown subckt|too (few|many) parameters", re.I)
+
+
+class SimulationError(Exception):
+    """An ngspice run or the model compile failed."""
+
+
+#---------------------------------------------------------------------
+# Simulation
+#---------------------------------------------------------------------
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder).resolve()
+        self.replace = {
+            "$SIGNOFF_HEADER": str(header),
+            "$SIGNOFF_NETLIST": str(netlist),
+            "$SIGNOFF_DIR": str(self.folder),
+            "$ROOT": str(ROOT),
+        }
+
+    def run(self, deck, name, **params):
+        """Run a deck of benches/ in the subfolder NAME and return its raw files."""
+        text = (DECKS / deck).read_text()
+        for key, value in self.replace.items():
+            text = text.replace(key, value)
+        body, end = re.subn(r"(?im)^\.end\s*\Z", "", text.rstrip() + "\n")
+        if end != 1:
+            raise SimulationError(f"{deck} does not close with .end")
+        lines = [body.rstrip()] + [f".param {key} = {value:.9g}" for key, value in params.items()] + [".end", ""]
+
+        place = self.folder / name
+        place.mkdir(exist_ok=True)
+        written = re.findall(r"(?im)^\s*write\s+(\S+\.raw)\b", text)
+        for file in written:
+            (place / file).unlink(missing_ok=True)
+        (place / f"{name}.sp").write_text("\n".join(lines))
+
+        log = place / f"{name}.log"
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place,
+                                    stdout=handle, stderr=subprocess.STDOUT).returncode
+        failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILED.search(line)]
+        missing = [file for file in written if not (place / file).is_file()]
+        if status or failed or missing:
+            reason = f"exit status {status}" if status else f"'{failed[0][:120]}' in its log" if failed else f"no {missing[0]}"
+            raise SimulationError(f"{deck} failed ({reason}), see {log}")
+        return {file: raw.read(place / file) for file in written}
+
+
+def vector(plot, name):
+    """A vector by its name in the deck; ngspice writes a typed one as v(name) or i(name)."""
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in plot.vectors:
+            return plot.vectors[key]
+    raise MeasureError(f"no vector {name} in the {plot.plot} plot (only {', '.join(plot.vectors)})")
+
+
+def compile_model(folder):
+    # OpenVAF compiles for the host CPU unless told otherwise.
+    target = Path(folder) / MODEL_OSDI
+    target.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", "--target_cpu", "generic", str(MODEL_SOURCE), "-o", str(target)],
+                          capture_output=True, text=True)
+    if done.returncode or not target.is_file():
+        raise SimulationError(f"openvaf failed on {MODEL_SOURCE.relative_to(ROOT)}: {(done.stderr or done.stdout).strip()[-300:]}")
+
+
+def write_model_ladder(folder):
+    """The ladder with every FDDTA instance naming the model."""
+    text = LADDER_SOURCE.read_text()
+    text, named = re.subn(r"(?im)^\.subckt\s+ladder\b", ".subckt ladder_model", text)
+    text, swapped = re.subn(r"(?im)^(x\S+)(\s.*\s)fddta[ \t]*$", r"n\1\2fddta_model", text)
+    if named != 1 or swapped == 0:
+        raise SimulationError(f"{LADDER_SOURCE.relative_to(ROOT)} has no ladder subcircuit with FDDTA instances")
+    banner = "* ladder_model.spice  written by benches/model_bench.py from spice/ladder.spice\n"
+    (Path(folder) / MODEL_LADDER).write_text(banner + text)
+
+
+def write_model_card(folder, fit, corner):
+    values = " ".join(f"{key}={fit[key]:.9g}" for key in ("gm", "vs", "vos", "go", "gcm", "vcm", "cin", "cout"))
+    (Path(folder) / MODEL_CARD).write_text(
+        f"* fddta_model.spice  written by benches/model_bench.py, fitted at {corner}\n"
+        f".model fddta_model fddta_va {values}\n")
+
+
+#---------------------------------------------------------------------
+# Tuning loop and block fit
+#---------------------------------------------------------------------
+def tune_levels(runner):
+    plot = runner.run("model_tune.sp", "tune")["model_tune.raw"]
+    time = vector(plot, "time")
+    levels = {}
+    for node in ("vddl", "vcm"):
+        wave = vector(plot, node)
+        means = [window_mean(time, wave, start, stop) for start, stop in TUNE_WINDOWS_S]
+        if abs(means[1] - means[0]) > SETTLED_V:
+            raise MeasureError(f"{node} still moves {1e3 * (means[1] - means[0]):.2f} mV at the end of the ramp run")
+        levels[node] = means[1]
+    return levels
+
+
+def window_mean(time, wave, start, stop):
+    grid = np.linspace(start, stop, 201)
+    return float(np.mean(np.interp(grid, time, wave)))
+
+
+def fit_block(runner, vddl):
+    raws = runner.run("model_block.sp", "block", vddl_loop=vddl)
+    fit = {}
+
+    # Gm and offset near the origin
+    small = raws["model_block_gm.raw"]
+    slope, intercept = np.polyfit(vector(small, "vin"), vector(small, "iod"), 1)
+    fit["gm"] = float(slope)
+    fit["vos"] = float(-intercept / slope)
+
+    # The model's output level is the trip point of the self-connected
+    # copy, where the loads hold an FDDTA's outputs, not the VCM pin.
+    fit["vcm"] = float(np.mean(vector(small, "vcm_block")))
+
+    # odd cubic of the wide sweep about its centre sets the sinh scale,
+    # sinh(x/Vs) = x/Vs + (x/Vs)^3/6 gives c3/c1 = 1/(6 Vs^2)
+    wide = raws["model_block_wide.raw"]
+    x = vector(wide, "vin")
+    y = vector(wide, "iod") - vector(wide, "iod")[np.argmin(np.abs(x))]
+    (c1, c3), *_ = np.linalg.lstsq(np.column_stack([x, x ** 3]), y, rcond=None)
+    fit["c3_c1"] = float(c3 / c1)
+    if fit["c3_c1"] <= 0:
+        raise MeasureError(f"c3/c1 is {fit['c3_c1']:.3g} /V2, a sinh law needs it positive")
+    fit["vs"] = 1 / math.sqrt(6 * fit["c3_c1"])
+
+    # output conductances, differential and common mode
+    out = raws["model_block_go.raw"]
+    fit["go"] = float(-np.polyfit(vector(out, "vout"), vector(out, "iod"), 1)[0])
+    common = raws["model_block_gcm.raw"]
+    fit["gcm"] = float(-0.5 * np.polyfit(vector(common, "vout"), vector(common, "ioc"), 1)[0])
+
+    # port capacitances
+    for port, file, name in (("cin", "model_block_cin.raw", "yin"), ("cout", "model_block_cout.raw", "yout")):
+        plot = raws[file]
+        fit[port] = float(np.imag(vector(plot, name)[0]) / (2 * math.pi * vector(plot, "frequency")[0]))
+
+    if fit["gm"] <= 0 or fit["gcm"] <= 0 or fit["cin"] < 0 or fit["cout"] < 0:
+        raise MeasureError(f"fit out of range: gm {fit['gm']:.3g}, gcm {fit['gcm']:.3g}, cin {fit['cin']:.3g}, cout {fit['cout']:.3g}")
+    return fit
+
+
+#---------------------------------------------------------------------
+# Filter runs
+#---------------------------------------------------------------------
+def corner_of(plot):
+    frequency, h = vector(plot, "frequency"), vector(plot, "h")
+    response.check_polarity(frequency, h)
+    return response.corner_hz(frequency, h)
+
+
+def transistor_response(runner):
+    plot = runner.run("model_transistor_ac.sp", "transistor_ac")["model_transistor_ac.raw"]
+    return {"fc_transistor_hz": corner_of(plot)}
+
+
+def transistor_noise(runner):
+    total = vector(runner.run("model_noise.sp", "noise")["model_noise.raw"], "inoise_total")
+    return {"noise_uvrms": 1e6 * float(np.real(total[0]))}
+
+
+def transistor_thd(runner, mvpp):
+    plot = runner.run("model_transistor_tran.sp", f"transistor_tran_{mvpp:03d}mvpp",
+                      apeak=0.5e-3 * mvpp)["model_transistor_tran.raw"]
+    return {f"thd_transistor_{mvpp:03d}mvpp_pct": tone_thd_pct(plot)}
+
+
+def tone_thd_pct(plot):
+    return thd.thd_pct(vector(plot, "time"), vector(plot, "vo"), TONE_HZ, periods=2, harmonics=9)
+
+
+def model_thd_pct(runner, levels, mvpp, name="tran"):
+    return tone_thd_pct(runner.run("model_tran.sp", name, apeak=0.5e-3 * mvpp, **levels)["model_tran.raw"])
+
+
+def thd_amplitude_mvpp(runner, levels):
+    """Differential amplitude of 1 % THD, by bisection in log amplitude."""
+    low, high = BRACKET_MVPP
+    thd_low, thd_high = model_thd_pct(runner, levels, low), model_thd_pct(runner, levels, high)
+    if not thd_low < THD_TARGET_PCT < thd_high:
+        raise MeasureError(f"THD is {thd_low:.3g} % at {low:g} mVpp and {thd_high:.3g} % at {high:g} mVpp, "
+                           f"which does not bracket {THD_TARGET_PCT:g} %")
+    for _ in range(BISECTION_RUNS - 2):
+        middle = math.sqrt(low * high)
+        thd_middle = model_thd_pct(runner, levels, middle)
+        if thd_middle < THD_TARGET_PCT:
+            low, thd_low = middle, thd_middle
+        else:
+            high, thd_high = middle, thd_middle
+
+    # log-log interpolation inside the last bracket
+    share = math.log(THD_TARGET_PCT / thd_low) / math.log(thd_high / thd_low)
+    return low * (high / low) ** share
+
+
+#---------------------------------------------------------------------
+# Bench
+#---------------------------------------------------------------------
+def model_runs(runner, corner, typical, sweep):
+    """Tuning loop, block fit and the model ladder, in that order."""
+    folder = runner.folder
+    compile_model(folder)
+    write_model_ladder(folder)
+    levels = tune_levels(runner)
+    fit = fit_block(runner, levels["vddl"])
+    write_model_card(folder, fit, corner)
+    loop = {"vddl_loop": levels["vddl"], "vcm_loop": levels["vcm"]}
+
+    figures = {"vddl_v": levels["vddl"], "vcm_v": levels["vcm"],
+               "gm_ns": 1e9 * fit["gm"], "vs_mv": 1e3 * fit["vs"], "c3_c1": fit["c3_c1"],
+               "vos_mv": 1e3 * fit["vos"], "go_ns": 1e9 * fit["go"], "gcm_ns": 1e9 * fit["gcm"],
+               "vcm_model_v": fit["vcm"], "cin_ff": 1e15 * fit["cin"], "cout_ff": 1e15 * fit["cout"]}
+    figures["fc_model_hz"] = corner_of(runner.run("model_ac.sp", "model_ac", **loop)["model_ac.raw"])
+    if typical:
+        figures["thd1_amplitude_mvpp"] = thd_amplitude_mvpp(runner, loop)
+    if sweep:
+        for mvpp in SWEEP_MVPP:
+            figures[f"thd_model_{mvpp:03d}mvpp_pct"] = model_thd_pct(runner, loop, mvpp, f"tran_{mvpp:03d}mvpp")
+    return figures
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set, the bench runs under signoff")
+    corner = os.environ["SIGNOFF_CORNER"]
+    typical = corner == "tt"
+    sweep = os.environ.get("SIGNOFF_THD_SWEEP", "0") not in ("", "0")
+    runner = Runner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    # The model chain is queued first, since it is the longest. Every
+    # task holds one ngspice run at a time.
+    figures = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        tasks = [pool.submit(model_runs, runner, corner, typical, sweep), pool.submit(transistor_response, runner)]
+        if typical:
+            tasks.append(pool.submit(transistor_noise, runner))
+        if sweep:
+            tasks += [pool.submit(transistor_thd, runner, mvpp) for mvpp in TRANSISTOR_MVPP]
+        try:
+            for task in tasks:
+                figures |= task.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    figures["fc_error_pct"] = 100 * (figures["fc_model_hz"] - figures["fc_transistor_hz"]) / figures["fc_transistor_hz"]
+    if typical:
+        amplitude_rms = 1e-3 * figures["thd1_amplitude_mvpp"] / (2 * math.sqrt(2))
+        figures["dr_db"] = 20 * math.log10(amplitude_rms / (1e-6 * figures["noise_uvrms"]))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, raw.RawError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

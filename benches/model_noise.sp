@@ -1,0 +1,41 @@
+*---------------------------------------------------------------------
+* model_noise.sp  Input-referred noise for the dynamic range
+*---------------------------------------------------------------------
+
+*----------------------------------------------------------------
+* Netlist
+*----------------------------------------------------------------
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/spar_ladder.spice
+.include $ROOT/benches/drive.spice
+
+*----------------------------------------------------------------
+* Sources
+*----------------------------------------------------------------
+vdd   vdd  0    {vdd}
+iref  0    iref 100n
+vin   vd   0    dc 0 ac 1
+xsrc  vd   inp  inn  vcm  drive
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+xdut  inp inn outp outn vcm iref vdd 0  spar_ladder
+cop   outp 0  1p
+con   outn 0  1p
+
+*----------------------------------------------------------------
+* Measurements
+*----------------------------------------------------------------
+* The default sparse solver is kept: KLU breaks .noise. The grid and
+* the integral are those of the noise bench.
+.control
+set num_threads=1
+noise v(outp,outn) vin lin 250 1 250
+setplot noise2
+write model_noise.raw inoise_total
+.endc
+.end

@@ -1,0 +1,36 @@
+*---------------------------------------------------------------------
+* model_tune.sp  Tuning loop alone after a supply ramp
+*---------------------------------------------------------------------
+
+*----------------------------------------------------------------
+* Netlist
+*----------------------------------------------------------------
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/tune.spice
+
+*----------------------------------------------------------------
+* Sources
+*----------------------------------------------------------------
+* supply ramps from zero, with the reference already present
+vdd   vdd  0    pwl(0 0 100u {vdd})
+iref  0    iref 100n
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+xtune vddl vcm iref vdd 0  tune
+
+* rail wiring to the ladder, as in the top cell
+cwl   vddl 0    50f
+
+*----------------------------------------------------------------
+* Measurements
+*----------------------------------------------------------------
+.control
+set num_threads=1
+save vddl vcm
+tran 20u 12m 0 50u uic
+write model_tune.raw v(vddl) v(vcm)
+.endc
+.end

@@ -1,0 +1,426 @@
+=======================================
+spar-ladder  250 Hz Gm-C low-pass filter
+=======================================
+
+1. Description
+==============
+
+spar-ladder is a third-order Butterworth Gm-C low-pass filter on SKY130 for
+the ECG and EEG front end of a wearable or implantable chip. Its cutoff sits
+near 250 Hz without trim. The four integrators are fully differential
+difference transconductance amplifiers (FDDTA) of eight CMOS inverters each,
+with no tail source, after the FDDTA of "A Fully Differential Difference
+Transconductance Amplifier Topology Based on CMOS Inverters" (Figure 4).
+Self-connected and cross-coupled load inverters hold the output common mode.
+
+The inverters run from a shared rail VDDL. A replica of ten FDDTAs sees
+30 mV made by the reference current across a res_high_po resistor, and an
+error amplifier sets VDDL through a PMOS pass device so that the replica's
+output current equals a tenth of the reference. Every Gm is then
+1/(N·k·R), and the cutoff follows the R·C product of the resistor and the
+MIM capacitors instead of the supply, the thresholds and the temperature.
+A bank of 24 unit inverters on the same rail gives the common-mode level
+VCM at which the input must be applied.
+
+Every figure below names the run that made it. Transistor figures come from
+the filter with the FDDTA extracted from its layout and the bias, tuning
+loop and capacitors as schematics, unless a table says otherwise. Model
+figures come from the Verilog-A FDDTA of section 10.
+
+2. Block diagram
+================
+
+The filter is a doubly terminated ladder of four FDDTAs (A to D) and three
+floating capacitors, with the tuning loop beside it.
+
+.. code-block:: text
+
+               +--------------------- tune ---------------------------+
+     IREF ---->| bias -> R -> replica (10 x FDDTA) -> error OTA       |
+               |                                         |            |
+     VDD ----->|                           pass PMOS <---+  (40 pF)   |
+               |                              |                       |
+               |               VDDL <---------+--- Crail 20 pF        |
+               |                 +--- 24 x unit inverter ---> VCM     |
+               +-----------------|------------------------------------+
+                                 v
+     INP,INN --> [A][B] --node 1-- [C] --node 2-- [D] --node 3--> OUTP,OUTN
+                 four FDDTAs on VDDL, floating MIM capacitors C1, C2, C3
+
+3. Ports
+========
+
+The top cell spar_ladder has the ports below. The input common-mode range
+holds the DC gain row at tt, slow and fast (make input-cm,
+records/input_cm.txt, extracted FDDTA); points below VCM - 40 mV were not
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - INP, INN
+     - input
+     - 50 mV differential, common mode VCM - 40 mV to VCM + 15 mV
+     - differential input, applied about VCM through the source's own
+       impedance (10 kOhm in the benches)
+   * - OUTP, OUTN
+     - output
+     - VCM +/- 50 mV
+     - differential output, at most 1 pF per side, no DC load
+   * - VCM
+     - output
+     - 0.40 to 0.53 V
+     - common-mode level for the source ahead, a sense node that must not
+       be loaded
+   * - IREF
+     - input
+     - 100 nA into the pin
+     - reference current, returned to VSS
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - VSS
+     - ground
+     - 0 V
+     -
+
+4. Electrical characteristics
+=============================
+
+The table below gives each row of the specification at the three corners:
+tt (1.8 V, 27 C), slow (ss, resistor and capacitor high, 1.62 V, 0 C) and
+fast (ff, resistor and capacitor low, 1.98 V, 70 C). All figures come from
+one ``signoff run signoff/spar_ladder.toml`` on the extracted FDDTA. Figures
+in bold miss their row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - -3 dB frequency (Hz)
+     - 200 to 300
+     - 240.0
+     - **193.3**
+     - **305.6**
+     - ac
+   * - DC gain (dB)
+     - -1.5 to +0.5
+     - -0.09
+     - -0.10
+     - -0.09
+     - ac
+   * - Attenuation at 2 kHz (dB)
+     - at least 40
+     - 54.9
+     - 60.2
+     - 48.9
+     - ac
+   * - THD, 50 Hz, 100 mVpp (%)
+     - at most 1
+     - 0.48
+     - 0.69
+     - 0.27
+     - thd
+   * - Input noise, 1 to 250 Hz (uVrms)
+     - at most 60
+     - 31.1
+     -
+     -
+     - noise
+   * - Output offset sigma, 30 samples (mV)
+     - at most 6
+     -
+     - 2.61
+     -
+     - offset
+   * - Samples starting unlatched
+     - every one
+     -
+     - 30 of 30
+     -
+     - offset
+   * - Power from VDD (uW)
+     - at most 1.2
+     - 0.621
+     -
+     -
+     - power
+   * - Step overshoot (%)
+     - 4 to 12
+     - 8.53
+     -
+     -
+     - step
+   * - Tuning loop phase margin (deg)
+     - at least 45
+     - 55.7
+     - 54.8
+     - 61.0
+     - loop
+   * - Power-up settling (ms)
+     - at most 20
+     - 4.0
+     - 4.9
+     - 3.3
+     - startup
+
+The response, the input noise density and the step response at typical
+are drawn below (make plots).
+
+.. image:: img/response.png
+.. image:: img/noise.png
+.. image:: img/step.png
+
+5. Cutoff spread
+================
+
+The tuning loop makes the cutoff proportional to 1/(R·C). The kit's
+res_high_po and MIM capacitor move R·C by about 1.25 and 0.78 of nominal at
+the slow and fast corners, a spread of 1.6:1 against the row's 1.5:1, so
+the cutoff misses its row at slow and fast without trim. The spread is
+given below as its parts: the nominal corners, the crossings of the
+specification's ranges, and the tuning term from mismatch, which the kit's
+mismatch section leaves apart from R·C because it varies neither the
+resistor's sheet nor the MIM density.
+
+The crossings come from make crossings (records/crossings.txt), one run a
+case with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Process, R and C, temperature, supply
+     - Cutoff (Hz)
+   * - tt
+     - tt, typical, 27 C, 1.8 V
+     - 240.0
+   * - slow
+     - ss, high, 0 C, 1.62 V
+     - 193.3
+   * - fast
+     - ff, low, 70 C, 1.98 V
+     - 305.6
+   * - ff hot at low supply
+     - ff, low, 70 C, 1.62 V
+     - 305.8
+   * - ss with R and C low
+     - ss, low, 0 C, 1.62 V
+     - 323.6
+   * - ff with R and C high
+     - ff, high, 70 C, 1.98 V
+     - 182.5
+   * - sf
+     - sf, typical, 27 C, 1.8 V
+     - 240.0
+   * - fs
+     - fs, typical, 27 C, 1.8 V
+     - 240.1
+   * - ss hot
+     - ss, high, 70 C, 1.62 V
+     - 186.9
+   * - ff cold
+     - ff, low, 0 C, 1.98 V
+     - 316.2
+
+The mismatch terms come from 30 fixed-seed samples each (make mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Mean (Hz)
+     - Sigma
+     - Run
+   * - Tuning at tt
+     - 240.1
+     - 5.3 Hz (2.2 %)
+     - records/mismatch_fc.txt
+   * - Tuning at slow
+     - 193.4
+     - 4.0 Hz (2.1 %)
+     - records/mismatch_vcm.txt
+
+The nominal corners widened by three sigma of the tuning term span 180.6
+to 325.8 Hz. Three attempts with other resistors of the kit are recorded in
+the design notes (section 4); none holds the row over the full ranges.
+
+6. Supply rejection
+===================
+
+A 100 Hz ripple on VDD, with the loop closed and the input at DC, reaches
+the nodes below attenuated by the figures given (make supply-ripple,
+records/supply_ripple.txt). The differential figure needs mismatch to be
+finite and is the least of 10 samples a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt (dB)
+     - slow (dB)
+     - fast (dB)
+   * - VDDL
+     - 45.0
+     - 25.3
+     - 45.9
+   * - VCM
+     - 51.2
+     - 32.2
+     - 52.1
+   * - Output common mode
+     - 52.1
+     - 32.3
+     - 53.1
+   * - Differential output
+     - 96.2
+     - 76.6
+     - 99.0
+
+At slow the pass device has about 0.2 V across it, so VDDL follows the
+supply more closely.
+
+7. Power
+========
+
+The filter draws 0.621 uW from VDD at tt (power bench, from a transient
+that starts at a supply ramp, with the reference current excluded). The
+rail VDDL settles at 1.341, 1.405 and 1.237 V and VCM at 0.466, 0.505 and
+0.424 V at tt, slow and fast (startup bench).
+
+8. Area
+=======
+
+Only the FDDTA is drawn. The figures below are the drawn cell and the MIM
+plate area of the netlists; the rest of the filter is not drawn and has no
+area yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - One FDDTA, drawn
+     - 3668
+     - fddta.area_um2, signoff run of signoff/fddta.toml
+   * - Fourteen FDDTAs (ladder and replica)
+     - 51 350
+     - fourteen times the drawn cell
+   * - MIM plates (ladder, rail, pass gate and OTA)
+     - 49 690
+     - sum of the plates in the netlists
+
+9. Drawn FDDTA
+==============
+
+Each inverter of the FDDTA is a string of eight 0.42/20 um nfet_01v8_lvt
+units and four 0.42/11.25 um pfet_01v8 units, drawn as separate devices.
+The units of the four input inverters and of the four load inverters are
+interleaved in common centroid (A B C D D C B A along each array), with a
+dummy at each end of every array. The cell passes DRC and an LVS match of
+every unit one for one in its own configuration, and its extracted netlist
+replaces the FDDTA's schematic in every run of the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Rail for Gm = 33.3 nS (V)
+     - 1.341
+     - 1.419
+     - 1.218
+   * - Differential gain A0 (V/V)
+     - 181.7
+     - 177.5
+     - 183.7
+   * - c3/c1 (1/V2)
+     - 6.30
+     - 6.54
+     - 5.40
+
+These come from the fddta_block bench on the extracted cell
+(``signoff run signoff/fddta.toml``), which also gives 3668 um2 and 862 fF
+of extracted wiring.
+
+.. image:: img/fddta_layout.png
+
+10. Model
+=========
+
+The Verilog-A FDDTA (model/fddta.va, compiled with OpenVAF) gives each
+input port the sinh transfer of the inverter pair, Iop - Ion =
+Isc·[sinh((vd1 - vos)/Vs) - sinh(vd2/Vs)] with Isc = Gm·Vs, a differential
+output conductance go, a common-mode conductance gcm that holds the mean of
+the outputs at the loads' trip point, and the port capacitances cin and
+cout. The model bench fits it at each corner from the FDDTA block at the
+rail that the tuning loop sets there, then runs the ladder once with model
+FDDTAs and once with the transistors. The fitted parameters and the cutoffs
+below come from the model bench (``signoff sim signoff/spar_ladder.toml
+model``, FDDTA extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - Gm (nS)
+     - 33.09
+     - 29.80
+     - 37.61
+   * - Vs (mV)
+     - 162.1
+     - 151.5
+     - 185.0
+   * - go (nS)
+     - 0.182
+     - 0.169
+     - 0.203
+   * - gcm (nS)
+     - 66.4
+     - 59.8
+     - 75.5
+   * - cin (fF)
+     - 492
+     - 499
+     - 485
+   * - cout (fF)
+     - 821
+     - 831
+     - 812
+   * - Cutoff, model (Hz)
+     - 239.40
+     - 193.33
+     - 305.04
+   * - Cutoff, transistors (Hz)
+     - 240.04
+     - 193.26
+     - 305.57
+   * - Cutoff error (%)
+     - -0.26
+     - +0.03
+     - -0.17
+
+The fitted offset is zero because the block run has no mismatch. At tt the
+model filter reaches 1 % THD at 141.6 mVpp, which over the transistors'
+31.1 uVrms of input noise gives a dynamic range of 64.1 dB (stretch row,
+at least 60 dB). Against amplitude the model reads 6 to 11 % above the
+transistors at 100 and 200 mVpp, as the plot below shows (make model-thd,
+records/model_thd.txt).
+
+.. image:: img/thd_amplitude.png

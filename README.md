@@ -53,7 +53,9 @@ tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
 one `signoff run signoff/spar_ladder.toml` on the committed netlists, with
 the FDDTA extracted from its layout and the other blocks as schematics; the
-last column names the bench within that run.
+last column names the bench within that run. The model rows compare the
+Verilog-A FDDTA (model/fddta.va), fitted at each corner, with the same
+transistors. doc/datasheet.rst gives the full characteristics.
 
 | Row | Limit | tt | slow | fast | Run (bench) |
 |---|---|---|---|---|---|
@@ -69,7 +71,8 @@ last column names the bench within that run.
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
 | Tuning loop phase margin (deg) | at least 45 | 55.7 | 54.8 | 61.0 | loop |
 | Power-up settling (ms) | at most 20 | 4.0 | 4.9 | 3.3 | startup |
-| Model cutoff error (%) | at most 5 | | | | model, not built yet |
+| Model cutoff error (%) | within 5 | -0.26 | +0.03 | -0.17 | model |
+| Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
 | FDDTA c3/c1 (1/V2) | at most 10 | 6.30 | 6.54 | 5.40 | fddta_block |
 | FDDTA rail for Gm = 33.3 nS (V) | at most 1.45 | 1.341 | 1.419 | 1.218 | fddta_block |
@@ -128,6 +131,13 @@ the command that made it:
 | `make mismatch` | mismatch_startup.txt, mismatch_vcm.txt, mismatch_fc.txt, mismatch_thd.txt | 30 fixed-seed samples each: power-up, VCM against the ladder's trip point, cutoff at typical, THD at slow |
 | `make input-cm` | input_cm.txt | DC gain against the source's common mode |
 | `make cutoff-attempts` | cutoff_attempt_1.txt to _3.txt | the three tuning-resistor attempts of the cutoff row |
+| `make model-thd` | model_thd.txt | THD of the model filter from 50 to 400 mVpp at each corner, with the transistors at 100 and 200 mVpp |
+
+`make venv` installs numpy, scipy and matplotlib (requirements.txt) into
+build/venv for the measurement package, the model bench and the plots;
+`make test` makes it first. `make model` compiles the FDDTA model with
+OpenVAF, and `make plots` draws the datasheet's curves in doc/img/ from fresh
+runs and records/model_thd.txt.
 
 ## 5. Files
 
@@ -135,10 +145,12 @@ the command that made it:
 |---|---|
 | spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias (leaf cells), tune, ladder, spar_ladder |
 | layout/ | fddta.tcl, the Magic script that draws the FDDTA |
+| model/ | fddta.va, the Verilog-A FDDTA with the sinh transfer |
+| spar_measure/ | the measurement package: ngspice raw reader, -3 dB corner, DC gain and polarity, THD, worst over corners |
 | benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps |
 | signoff/ | the sign-off configurations (filter, drawn FDDTA), the locked limits and the pending list |
 | sweeps/ | configurations of the crossing, supply-ripple and mismatch sweeps, which add corners or benches to the filter's |
-| scripts/ | the sweeps' drivers, the noise-contributor report and its raw-file reader, the cutoff attempts and the layout picture |
+| scripts/ | the sweeps' drivers, the noise-contributor report, the cutoff attempts, the datasheet plots and the layout picture |
 | records/ | results of the runs too long for CI |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design notes, the design review table and the layout picture |
+| doc/ | datasheet, design notes, the design review table and the plots |
