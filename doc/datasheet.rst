@@ -1,6 +1,6 @@
-=======================================
+========================================
 spar-ladder  250 Hz Gm-C low-pass filter
-=======================================
+========================================
 
 1. Description
 ==============
