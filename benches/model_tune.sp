@@ -1,5 +1,5 @@
 *---------------------------------------------------------------------
-* model_tune.sp  Tuning loop levels after a supply ramp
+* model_tune.sp  Tuning loop alone after a supply ramp
 *---------------------------------------------------------------------
 
 *----------------------------------------------------------------
@@ -8,8 +8,6 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/tune.spice
-.include $ROOT/spice/ladder.spice
-.include $ROOT/benches/drive.spice
 
 *----------------------------------------------------------------
 * Sources
@@ -17,19 +15,14 @@
 * supply ramps from zero, with the reference already present
 vdd   vdd  0    pwl(0 0 100u {vdd})
 iref  0    iref 100n
-vin   vd   0    dc 0
-xsrc  vd   inp  inn  vcm  drive
 
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-* The top cell's two blocks as separate instances, so that the rail
-* carries the ladder's current while VDDL and VCM stay top-level nets.
-xtune    vddl vcm iref vdd 0            tune
-xladder  inp inn outp outn vddl 0       ladder
-cwl      vddl 0    50f
-cop      outp 0    1p
-con      outn 0    1p
+xtune vddl vcm iref vdd 0  tune
+
+* rail wiring to the ladder, as in the top cell
+cwl   vddl 0    50f
 
 *----------------------------------------------------------------
 * Measurements

@@ -380,19 +380,19 @@ model``, FDDTA extracted).
      - slow
      - fast
    * - Gm (nS)
-     - 33.12
-     - 29.79
-     - 37.62
+     - 33.09
+     - 29.80
+     - 37.61
    * - Vs (mV)
      - 162.1
-     - 151.4
+     - 151.5
      - 185.0
    * - go (nS)
      - 0.182
      - 0.169
      - 0.203
    * - gcm (nS)
-     - 66.5
+     - 66.4
      - 59.8
      - 75.5
    * - cin (fF)
@@ -404,20 +404,20 @@ model``, FDDTA extracted).
      - 831
      - 812
    * - Cutoff, model (Hz)
-     - 239.58
-     - 193.27
-     - 305.10
+     - 239.40
+     - 193.33
+     - 305.04
    * - Cutoff, transistors (Hz)
      - 240.04
      - 193.26
      - 305.57
    * - Cutoff error (%)
-     - -0.19
-     - +0.01
-     - -0.15
+     - -0.26
+     - +0.03
+     - -0.17
 
 The fitted offset is zero because the block run has no mismatch. At tt the
-model filter reaches 1 % THD at 141.7 mVpp, which over the transistors'
+model filter reaches 1 % THD at 141.6 mVpp, which over the transistors'
 31.1 uVrms of input noise gives a dynamic range of 64.1 dB (stretch row,
 at least 60 dB). Against amplitude the model reads 6 to 11 % above the
 transistors at 100 and 200 mVpp, as the plot below shows (make model-thd,

@@ -476,14 +476,13 @@ on the extracted FDDTA, and records every sample, failures included.
 --------------------------
 
 The model bench takes VDDL and VCM from a 12 ms power-up of the tuning block
-with the ladder on its rail, as in the top cell, refusing the run unless
-both moved less than 1 mV over its last 2 ms,
+alone, refusing the run unless both moved less than 1 mV over its last 2 ms,
 and fits the model from the FDDTA block held at that rail: Gm and the
 offset from a small sweep of the first port, Vs from c3/c1 of a wider one,
 go and gcm from sweeps of the outputs, and cin and cout from an AC run. The
 model's common-mode target is the trip point of a self-connected copy in the
 same run, about 0.2 mV from the loop's VCM. With these the model's cutoff
-lies within 0.19 % of the transistors' at the three corners (model bench,
+lies within 0.27 % of the transistors' at the three corners (model bench,
 FDDTA extracted).
 
 6.2 Distortion reads high

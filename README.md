@@ -71,7 +71,7 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
 | Tuning loop phase margin (deg) | at least 45 | 55.7 | 54.8 | 61.0 | loop |
 | Power-up settling (ms) | at most 20 | 4.0 | 4.9 | 3.3 | startup |
-| Model cutoff error (%) | within 5 | -0.19 | +0.01 | -0.15 | model |
+| Model cutoff error (%) | within 5 | -0.26 | +0.03 | -0.17 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
 | FDDTA c3/c1 (1/V2) | at most 10 | 6.30 | 6.54 | 5.40 | fddta_block |
