@@ -500,3 +500,15 @@ dynamic range is therefore a little pessimistic.
 OpenVAF compiles for the host's own processor unless told otherwise, which
 the project's build rules forbid, so every compile passes --target_cpu
 generic.
+
+6.4 Tuning run without the ladder
+---------------------------------
+
+The model bench's tuning run has no ladder on VDDL. With the ladder on the
+rail, as in the top cell, the levels moved by 0.1 mV at most and the cutoff
+error read -0.19, +0.01 and -0.15 % (model bench at tt, slow and fast), but
+the planted fault on the FDDTA's second port then kept VDDL moving 5.8 mV
+at the end of the 12 ms run. The bench refused that run, so the fault gave
+no figure instead of a failing one, and the change was taken back. Loading
+the rail stays open until the fault's run can settle or the bench can time
+its settling against the faulty filter.
