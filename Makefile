@@ -1,18 +1,23 @@
 #---------------------------------------------------------------------
 # Makefile  Simulation targets of spar-ladder
 #---------------------------------------------------------------------
-CONFIG  := signoff/spar_ladder.toml
-SIM     := signoff sim $(CONFIG)
+CONFIG     := signoff/spar_ladder.toml
+CLK_CONFIG := sweeps/spar_ladder_clk.toml
+SIM        := signoff sim $(CONFIG)
+CLK_SIM    := signoff sim $(CLK_CONFIG)
 CORNERS := tt slow fast
 PYTHON  := build/venv/bin/python
 
-.PHONY: typical test fddta-corners noise-contributors startup-corners cutoff-attempts clean
+.PHONY: typical typical-resistor typical-clock test fddta-corners noise-contributors startup-corners cutoff-attempts clean
 
-# main job at typical: response, step and power
-typical:
-	$(SIM) ac --corner tt
-	$(SIM) step --corner tt
-	$(SIM) power --corner tt
+# main job at typical in both modes: response, step and power
+typical: typical-resistor typical-clock
+
+typical-resistor: layout venv
+	$(SIM) ac step power --corner tt -j 3
+
+typical-clock: layout venv
+	$(CLK_SIM) ac step power --corner tt -j 3
 
 # unit tests of the scripts, then the whole sign-off on every configuration
 test: layout venv
@@ -38,15 +43,16 @@ $(VENV_DONE): requirements.txt
 
 # design review runs
 # one FDDTA at each corner: VDDL for Gm = 33.3 nS, Gm, A0 and c3/c1
-fddta-corners:
+fddta-corners: layout
 	@for c in $(CORNERS); do $(SIM) fddta_block --corner $$c; done
 
-noise-contributors:
+noise-contributors: layout venv
 	$(SIM) noise_parts --corner tt
 	$(PYTHON) scripts/noise_contributors.py
 
-startup-corners:
+startup-corners: layout venv
 	@for c in $(CORNERS); do $(SIM) startup --corner $$c; done
+	@for c in $(CORNERS); do $(CLK_SIM) startup --corner $$c; done
 
 # the three tuning-resistor attempts of the cutoff row, at the corners and
 # the two temperature crossings, recorded in records/cutoff_attempt_N.txt
@@ -68,31 +74,43 @@ input-cm: layout
 .PHONY: input-cm
 
 # block benches at the corner crossings, recorded in records/crossings.txt
-# about 35 CPU-minutes on 2 cores
+# about 35 CPU-minutes on 2 cores; the clock mode's filter benches go to
+# records/crossings_clk.txt
 crossings: layout
 	python3 scripts/crossings.py
+
+crossings-clock: layout venv
+	python3 scripts/crossings.py --mode clock
 
 # 100 Hz ripple on VDD at tt, slow and fast, recorded in records/supply_ripple.txt
 supply-ripple: layout
 	python3 scripts/supply_ripple.py
 
-.PHONY: crossings supply-ripple
+# clock-mode limit and mode-change cases at tt, slow and fast, recorded
+# in records/clock_cases.txt
+clock-cases: layout venv
+	python3 scripts/clock_cases.py
+
+.PHONY: crossings crossings-clock supply-ripple clock-cases
 
 # mismatch sweeps, 30 samples at signoff's default seed, recorded in records/
 # on 3 cores: startup about 17 minutes, vcm and fc about 5, thd about 24
 MISMATCH        := python3 scripts/mismatch_record.py --samples 30 --seed 0 --jobs 3
-MISMATCH_SWEEPS := startup vcm fc thd
+MISMATCH_SWEEPS := startup vcm fc thd fc_clock
 
-.PHONY: mismatch $(addprefix mismatch-,$(MISMATCH_SWEEPS))
+.PHONY: mismatch $(addprefix mismatch-,$(MISMATCH_SWEEPS)) mismatch-fc-clock
 
 # every sweep is run and recorded even after one fails
-mismatch: layout
+mismatch: layout venv
 	@status=0; for s in $(MISMATCH_SWEEPS); do \
 	    $(MISMATCH) $$s --target mismatch-$$s || status=1; \
 	done; exit $$status
 
-$(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout
+$(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout venv
 	$(MISMATCH) $(@:mismatch-%=%) --target $@
+
+# cutoff over 30 samples at tt in clock mode, about 150 CPU-minutes
+mismatch-fc-clock: mismatch-fc_clock
 
 # Verilog-A FDDTA model
 # OpenVAF compiles for the host's own CPU unless a target is given.

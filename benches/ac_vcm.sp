@@ -18,10 +18,14 @@ iref  0    iref 100n
 vin   vd   0    dc 0 ac 1
 xsrc  vd   inp  inn  vcm  drive
 
+* resistor mode, no clock
+vclk  clk  0    0
+vmode mode 0    0
+
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdut  inp inn outp outn vcm iref vdd 0  spar_ladder
+xdut  inp inn outp outn vcm iref clk mode vdd 0  spar_ladder
 cop   outp 0  1p
 con   outn 0  1p
 

@@ -17,12 +17,16 @@ iref  0    iref 100n
 vin   vd   0    dc 0
 xsrc  vd   inp  inn  vcm  drive
 
+* resistor mode, no clock
+vclk  clk  0    0
+vmode mode 0    0
+
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
 * The filter as at the top level, with the OTA output and the pass
 * gate brought out apart. The loop stays closed at DC through lbrk.
-xtune    vddl vcm ota pg iref vdd 0      tune_open
+xtune    vddl vcm ota pg iref clk mode vdd 0  tune_open
 xladder  inp inn outp outn vddl 0        ladder
 cwl      vddl 0     50f
 cop      outp 0     1p

@@ -2,6 +2,7 @@
 #---------------------------------------------------------------------
 # model_bench.py  FDDTA model fit and filter comparison
 #---------------------------------------------------------------------
+import argparse
 import concurrent.futures
 import math
 import os
@@ -34,9 +35,14 @@ TRANSISTOR_MVPP = (100, 200)
 JOBS            = 2
 
 # tuning loop settled when both levels move less than this over the
-# last two windows of the ramp run
+# last two windows of the ramp run; in clock mode each window is eight
+# whole clock periods
 SETTLED_V       = 1e-3
 TUNE_WINDOWS_S  = ((8e-3, 10e-3), (10e-3, 12e-3))
+CLOCK_PERIOD_S  = 1 / 4096
+CLOCK_TUNE_END  = 16e-3
+CLOCK_WINDOWS_S = ((CLOCK_TUNE_END - 16 * CLOCK_PERIOD_S, CLOCK_TUNE_END - 8 * CLOCK_PERIOD_S),
+                   (CLOCK_TUNE_END - 8 * CLOCK_PERIOD_S, CLOCK_TUNE_END))
 
 # run folder files that the decks include
 MODEL_CARD      = "fddta_model.spice"
@@ -134,13 +140,19 @@ def write_model_card(folder, fit, corner):
 #---------------------------------------------------------------------
 # Tuning loop and block fit
 #---------------------------------------------------------------------
-def tune_levels(runner):
-    plot = runner.run("model_tune.sp", "tune")["model_tune.raw"]
+def tune_levels(runner, clock):
+    """Rail and VCM of the tuning loop alone; in clock mode also the held Vr nodes."""
+    if clock:
+        plot = runner.run("model_tune_clk.sp", "tune")["model_tune_clk.raw"]
+        nodes, windows = ("vddl", "vcm", "htop", "hbot"), CLOCK_WINDOWS_S
+    else:
+        plot = runner.run("model_tune.sp", "tune")["model_tune.raw"]
+        nodes, windows = ("vddl", "vcm"), TUNE_WINDOWS_S
     time = vector(plot, "time")
     levels = {}
-    for node in ("vddl", "vcm"):
+    for node in nodes:
         wave = vector(plot, node)
-        means = [window_mean(time, wave, start, stop) for start, stop in TUNE_WINDOWS_S]
+        means = [window_mean(time, wave, start, stop) for start, stop in windows]
         if abs(means[1] - means[0]) > SETTLED_V:
             raise MeasureError(f"{node} still moves {1e3 * (means[1] - means[0]):.2f} mV at the end of the ramp run")
         levels[node] = means[1]
@@ -148,8 +160,14 @@ def tune_levels(runner):
 
 
 def window_mean(time, wave, start, stop):
-    grid = np.linspace(start, stop, 201)
-    return float(np.mean(np.interp(grid, time, wave)))
+    """Mean of the piecewise-linear record over [start, stop]."""
+    time, wave = np.asarray(time, dtype=float), np.real(np.asarray(wave))
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, wave)
+    return float(np.trapz(values, grid) / (stop - start))
 
 
 def fit_block(runner, vddl):
@@ -202,13 +220,20 @@ def corner_of(plot):
     return response.corner_hz(frequency, h)
 
 
-def transistor_response(runner):
-    plot = runner.run("model_transistor_ac.sp", "transistor_ac")["model_transistor_ac.raw"]
+def held(levels):
+    """Deck parameters of the transistor filter: clock mode held at the tuning run's Vr."""
+    if "htop" not in levels:
+        return {}
+    return {"mode": 1, "vhtop": levels["htop"], "vhbot": levels["hbot"], "rhold": 1}
+
+
+def transistor_response(runner, hold):
+    plot = runner.run("model_transistor_ac.sp", "transistor_ac", **hold)["model_transistor_ac.raw"]
     return {"fc_transistor_hz": corner_of(plot)}
 
 
-def transistor_noise(runner):
-    total = vector(runner.run("model_noise.sp", "noise")["model_noise.raw"], "inoise_total")
+def transistor_noise(runner, hold):
+    total = vector(runner.run("model_noise.sp", "noise", **hold)["model_noise.raw"], "inoise_total")
     return {"noise_uvrms": 1e6 * float(np.real(total[0]))}
 
 
@@ -249,12 +274,13 @@ def thd_amplitude_mvpp(runner, levels):
 #---------------------------------------------------------------------
 # Bench
 #---------------------------------------------------------------------
-def model_runs(runner, corner, typical, sweep):
-    """Tuning loop, block fit and the model ladder, in that order."""
+def model_runs(runner, corner, typical, sweep, levels=None):
+    """Tuning loop unless its levels are given, block fit and the model ladder."""
     folder = runner.folder
     compile_model(folder)
     write_model_ladder(folder)
-    levels = tune_levels(runner)
+    if levels is None:
+        levels = tune_levels(runner, clock=False)
     fit = fit_block(runner, levels["vddl"])
     write_model_card(folder, fit, corner)
     loop = {"vddl_loop": levels["vddl"], "vcm_loop": levels["vcm"]}
@@ -273,6 +299,11 @@ def model_runs(runner, corner, typical, sweep):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="FDDTA model fit and filter comparison")
+    parser.add_argument("--clock", action="store_true",
+                        help="clock mode: the levels come from a clocked run of the tuning loop, and the "
+                             "transistor filter holds its Vr with the clock stopped")
+    clock = parser.parse_args().clock
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set, the bench runs under signoff")
@@ -283,11 +314,20 @@ def main():
 
     # The model chain is queued first, since it is the longest. Every
     # task holds one ngspice run at a time.
-    figures = {}
+    # In clock mode the tuning run comes first, because the transistor
+    # filter needs its held levels.
+    if clock and sweep:
+        raise SimulationError("the THD sweep compares with the resistor mode's transistors only")
+    levels, hold, figures = None, {}, {}
+    if clock:
+        levels = tune_levels(runner, clock=True)
+        hold = held(levels)
+        figures["vr_held_mv"] = 1e3 * (levels["htop"] - levels["hbot"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        tasks = [pool.submit(model_runs, runner, corner, typical, sweep), pool.submit(transistor_response, runner)]
+        tasks = [pool.submit(model_runs, runner, corner, typical, sweep, levels),
+                 pool.submit(transistor_response, runner, hold)]
         if typical:
-            tasks.append(pool.submit(transistor_noise, runner))
+            tasks.append(pool.submit(transistor_noise, runner, hold))
         if sweep:
             tasks += [pool.submit(transistor_thd, runner, mvpp) for mvpp in TRANSISTOR_MVPP]
         try:

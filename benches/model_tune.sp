@@ -16,10 +16,14 @@
 vdd   vdd  0    pwl(0 0 100u {vdd})
 iref  0    iref 100n
 
+* resistor mode, no clock
+vclk  clk  0    0
+vmode mode 0    0
+
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xtune vddl vcm iref vdd 0  tune
+xtune vddl vcm iref clk mode vdd 0  tune
 
 * rail wiring to the ladder, as in the top cell
 cwl   vddl 0    50f

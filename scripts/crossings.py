@@ -13,9 +13,12 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = "sweeps/crossings.toml"
-RUNS = "build/crossings"
-RECORD = "records/crossings.txt"
+# configuration, run folder and record of each mode
+MODES = {
+    "resistor": ("sweeps/crossings.toml", "build/crossings", "records/crossings.txt"),
+    "clock":    ("sweeps/crossings_clk.toml", "build/crossings_clk", "records/crossings_clk.txt"),
+}
+CONFIG, RUNS, RECORD = MODES["resistor"]
 # the pending list changes no run, so an edit to it is not a change of the tree
 PENDING = "signoff/pending"
 JOBS = 2
@@ -32,7 +35,8 @@ CASES = [
     ("ff_cold",     "fast corner at 0 C"),
 ]
 
-# bench, main figures
+# bench, main figures; the block benches do not depend on the mode, so
+# the clock mode runs the filter benches alone
 BENCHES = [
     ("fddta_block", ["vddl_v", "gm_ns", "a0", "c3_c1"]),
     ("ota5t_block", ["vos_mv", "a0_db", "out_max_v", "out_min_v"]),
@@ -41,6 +45,13 @@ BENCHES = [
     ("ac",          ["fc_hz", "dc_gain_db", "stopband_db"]),
     ("thd",         ["thd_pct"]),
     ("startup",     ["settle_ms", "vddl_v", "vcm_v", "gate_room_v"]),
+]
+CLOCK_BENCHES = [
+    ("loop",         ["phase_margin_deg", "crossover_hz"]),
+    ("ac",           ["fc_hz", "dc_gain_db", "stopband_db"]),
+    ("thd",          ["thd_pct"]),
+    ("startup",      ["settle_ms", "vddl_v", "vcm_v", "vr_held_mv", "gate_room_v"]),
+    ("sc_ref_block", ["vr_error_pct", "duty_shift_pct", "leak_pct"]),
 ]
 
 # These two benches take the replica level (vcm) and the pass gate (vpg)
@@ -269,7 +280,7 @@ def record_head(title, command, started, tree, changed, netlists, config):
 
 def write_record(path, command, started, tree, changed, netlists, corners, cases, lines, levels, limits):
     out = [
-        *record_head("crossings.txt  Block benches at the corner crossings", command, started, tree, changed,
+        *record_head(f"{os.path.basename(path)}  Block benches at the corner crossings", command, started, tree, changed,
                      netlists, CONFIG),
         "1. Cases",
         "",
@@ -331,10 +342,17 @@ def write_record(path, command, started, tree, changed, netlists, corners, cases
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the block benches at the corner crossings.")
     parser.add_argument("--cases", help="cases to run, with commas between them (default: all)")
-    parser.add_argument("--record", default=RECORD, help=f"record to write (default {RECORD})")
+    parser.add_argument("--mode", choices=sorted(MODES), default="resistor",
+                        help="the filter's reference mode, which picks the configuration and the record")
+    parser.add_argument("--record", help="record to write (default: that of the mode)")
     parser.add_argument("--from-logs", action="store_true",
                         help=f"write the record again from the logs of the last run in {RUNS}")
     args = parser.parse_args(argv)
+    global CONFIG, RUNS, RECORD, BENCHES
+    CONFIG, RUNS, RECORD = MODES[args.mode]
+    if args.mode == "clock":
+        BENCHES = CLOCK_BENCHES
+    args.record = args.record or RECORD
 
     cases = CASES
     if args.cases:
@@ -359,7 +377,8 @@ def main(argv=None):
         started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         command = "python3 scripts/crossings.py" + "".join(" " + word for word in (argv or sys.argv[1:]))
         if os.environ.get("MAKELEVEL") and not args.cases and args.record == RECORD:
-            command = "make crossings (" + command + ")"
+            target = "crossings" if args.mode == "resistor" else "crossings-clock"
+            command = f"make {target} (" + command + ")"
         tree = tree_state()
         before = fingerprint()
         os.makedirs(os.path.join(ROOT, RUNS), exist_ok=True)
@@ -388,7 +407,7 @@ def main(argv=None):
         if not found or not all(value is not None and math.isfinite(value) for value in found.values()):
             continue
         levels[name] = found
-        for bench in LEVELED:
+        for bench in [one for one in LEVELED if one in dict(BENCHES)]:
             at = {key: round_level(levels[name][key]) for key in LEVELED[bench]}
             more, more_verdicts, more_netlists, trouble = parse(simulate([bench], [name], f"{RUNS}/{bench}_{name}",
                                                  f"{RUNS}/{bench}_{name}.log", at=at, reuse=args.from_logs))

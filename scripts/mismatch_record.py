@@ -57,6 +57,7 @@ class Sweep:
     row: str = ""
     row_figure: str = ""
     nominal: tuple = ()
+    config: str = CONFIG
 
 
 SWEEPS = {
@@ -130,6 +131,22 @@ SWEEPS = {
                 "over the last two periods of a 140 ms run (the thd bench)."),
         row="thd",
         row_figure="thd_pct"),
+    "fc_clock": Sweep(
+        title="Cutoff over mismatch samples at typical in clock mode",
+        bench="ac",
+        corner="tt",
+        figures=(Figure("fc_hz", "fc (Hz)", "{:.2f}"),
+                 Figure("dc_gain_db", "DC gain (dB)", "{:+.3f}"),
+                 Figure("stopband_db", "stopband (dB)", "{:.2f}")),
+        summary=("fc_hz", "dc_gain_db", "stopband_db"),
+        method=("The clock mode's ac bench: tones at 50, 200, 250, 300 and 2000 Hz over 14 to 34 ms of a "
+                "clocked run from the supply ramp, the cutoff interpolated from the gains in dB against "
+                "log f. The samples vary the MIM capacitors, the Iref/Is divider, the replica, the k:1 "
+                "mirror, the VCM bank and the switches."),
+        row="cutoff",
+        row_figure="fc_hz",
+        nominal=("tt", "slow", "fast"),
+        config="sweeps/spar_ladder_clk.toml"),
 }
 
 
@@ -137,7 +154,7 @@ SWEEPS = {
 # Runs
 #---------------------------------------------------------------------
 def simulation(sweep, name, corners, samples, seed, jobs):
-    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", corners]
+    words = ["signoff", "sim", sweep.config, sweep.bench, "--corner", corners]
     if samples:
         words += ["--samples", str(samples), "--seed", str(seed)]
     return words + ["--out", f"{RUNS}/{name}", "-j", str(jobs)]

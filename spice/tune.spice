@@ -1,18 +1,25 @@
 *---------------------------------------------------------------------
 * tune.spice  Replica loop that sets the FDDTA rail
 *---------------------------------------------------------------------
-.subckt tune vddl vcm iref vdd vss
-xopen vddl vcm pg pg iref vdd vss  tune_open
+.subckt tune vddl vcm iref clk mode vdd vss
+xopen vddl vcm pg pg iref clk mode vdd vss  tune_open
 .ends
 
 * The loop with the OTA output and the pass gate as separate ports,
 * so that the loop bench can break it where the top level joins them.
-.subckt tune_open vddl vcm ota pg iref vdd vss
+.subckt tune_open vddl vcm ota pg iref clk mode vdd vss
 
 *----------------------------------------------------------------
 * Reference copies
 *----------------------------------------------------------------
-xbias iref rtop rbot rp tail sdn snode vdd vss  bias
+xbias iref rtopc rbotc rp tail sdn snode vdd vss  bias
+
+* The R copies are cut at their outputs in clock mode. A switch there
+* carries the copy's current without joining R, since R is fed by a
+* current, and it adds about 0.1 mV to the copy's drain.
+* 1/0.5: Ron near 2 kOhm with the gate at VDD
+xrct  rtopc model rtop  vss  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcb  rbot  model rbotc vss  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *----------------------------------------------------------------
 * Tuning resistor, split about VCM
@@ -23,19 +30,39 @@ xrt  rtop vcm  vss  sky130_fd_pr__res_high_po w=1 l=460.6
 xrb  vcm  rbot vss  sky130_fd_pr__res_high_po w=1 l=460.6
 
 *----------------------------------------------------------------
+* Clock reference
+*----------------------------------------------------------------
+* Is = Iref/200 across the switched-capacitor pair gives the held
+* htop - hbot = Is/(fclk*Cs) on the replica's port 1.
+xisd  iref isrc isnk vdd vss  is_divider
+xpgen clk mode p1 p1e p2 p2e ps psb modeh model vdd vss  phase_gen
+xsc   isrc isnk vcm htop hbot p1 p1e p2 p2e ps psb vss  sc_ref
+
+*----------------------------------------------------------------
+* Mode selection
+*----------------------------------------------------------------
+* The replica's port-1 gates move between the R pair and the held pair.
+* The switches carry only gate current, so their Ron is not in Vr.
+* 0.42/0.5: the least channel charge that still turns on at slow
+xmrt  rtop  model gtop  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrb  rbot  model gbot  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmct  htop  modeh gtop  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcb  hbot  modeh gbot  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+*----------------------------------------------------------------
 * Replica, N = 10
 *----------------------------------------------------------------
 * ik of the bias block draws Iref/k from rp
-xr1  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr2  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr3  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr4  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr5  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr6  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr7  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr8  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr9  rtop rbot vcm  vcm  rp rn vddl vss  fddta
-xr10 rtop rbot vcm  vcm  rp rn vddl vss  fddta
+xr1  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr2  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr3  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr4  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr5  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr6  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr7  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr8  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr9  gtop gbot vcm  vcm  rp rn vddl vss  fddta
+xr10 gtop gbot vcm  vcm  rp rn vddl vss  fddta
 
 * latch guard: one self-connected unit inverter on each output
 xg1   rp rp vddl vss  fddta_inv
@@ -117,5 +144,9 @@ cw8 tail  vss 5f
 cw9 snode vss 5f
 cw10 sdn  vss 5f
 cw11 vddl vss 30f
+cw12 gtop  vss 20f
+cw13 gbot  vss 20f
+cw14 rtopc vss 3f
+cw15 rbotc vss 3f
 
 .ends

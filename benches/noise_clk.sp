@@ -1,0 +1,76 @@
+*---------------------------------------------------------------------
+* noise_clk.sp  Input-referred noise on the levels of a clocked run
+*---------------------------------------------------------------------
+
+*----------------------------------------------------------------
+* Netlist
+*----------------------------------------------------------------
+.include $ROOT/spice/tune.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/spar_ladder.spice
+.include $ROOT/benches/drive.spice
+.include $ROOT/benches/clock.spice
+
+*----------------------------------------------------------------
+* Sources
+*----------------------------------------------------------------
+* supply ramps from zero with the clock running and MODE high
+vdd   vdd  0    pwl(0 0 100u {vdd})
+iref  0    iref 100n
+vin   vd   0    dc 0 ac 1
+xsrc  vd   inp  inn  vcm  drive
+ven   en   0    1
+xclk  clk  en   clock
+vlvl  lvl  0    1
+xmode mode lvl  mode_level
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+xdut  inp inn outp outn vcm iref clk mode vdd 0  spar_ladder
+cop   outp 0  1p
+con   outn 0  1p
+
+* Hold path, open (1e15 Ohm) during the clocked run. For .noise it
+* holds the replica's port-1 nodes at the levels that run settled to.
+vht   ht   0    dc 0
+vhb   hb   0    dc 0
+rht   ht   xdut.xtune.xopen.htop  1e15
+rhb   hb   xdut.xtune.xopen.hbot  1e15
+
+*----------------------------------------------------------------
+* Measurements
+*----------------------------------------------------------------
+* .noise cannot run with the clock switching, so this is an estimate:
+* a clocked run settles the loop, its held Vr is put back by the hold
+* path with the clock stopped low, and the loop then sets the rail at
+* the operating point. The SC resistor's own noise and any noise
+* folded by the sampling are not counted. The default sparse solver
+* is kept, since KLU breaks .noise.
+.control
+set num_threads=1
+save xdut.vddl xdut.xtune.xopen.htop xdut.xtune.xopen.hbot
+let per = 1/4096
+let tend = 14m
+let tfrom = tend - 8*per
+tran 20u 14m 0 20u uic
+meas tran vddlclk avg v(xdut.vddl) from=$&tfrom to=$&tend
+meas tran vtop avg v(xdut.xtune.xopen.htop) from=$&tfrom to=$&tend
+meas tran vbot avg v(xdut.xtune.xopen.hbot) from=$&tfrom to=$&tend
+let vr_mv = 1000*(vtop - vbot)
+echo "vddl_clocked_v = $&vddlclk"
+echo "vr_held_mv = $&vr_mv"
+alter vht dc = $&vtop
+alter vhb dc = $&vbot
+alter rht resistance = 1
+alter rhb resistance = 1
+
+op
+let vddl_op = v(xdut.vddl)
+echo "vddl_held_v = $&vddl_op"
+noise v(outp,outn) vin lin 250 1 250
+setplot noise2
+let vn = inoise_total*1e6
+echo "noise_uvrms = $&vn"
+.endc
+.end
