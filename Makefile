@@ -86,12 +86,37 @@ crossings-clock: layout venv
 supply-ripple: layout
 	python3 scripts/supply_ripple.py
 
+# Clock mode's sign-off, every locked row on the clocked filter, outside CI
+# because of its CPU time (several CPU-hours with the 30 offset samples),
+# recorded in records/signoff_clk.txt
+SIGNOFF_CLK_LOG := build/signoff_clk.log
+
+signoff-clock: layout venv
+	@{ echo "# signoff_clk.txt  Clock mode's sign-off run (written by make signoff-clock)"; \
+	   echo "# command: signoff run $(CLK_CONFIG)"; \
+	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff sweeps ':!signoff/pending' || echo ', with uncommitted edits')"; \
+	   signoff run $(CLK_CONFIG) > $(SIGNOFF_CLK_LOG) 2>&1; status=$$?; cat $(SIGNOFF_CLK_LOG); echo "# exit status $$status"; } > records/signoff_clk.txt
+	@tail -3 records/signoff_clk.txt
+
+# the clocked benches of the main rows without the offset samples, one
+# signoff sim call each, recorded in records/clock_benches.txt
+CLOCK_BENCH_RUNS := "ac thd loop startup model --corner tt,slow,fast" "step power noise --corner tt"
+
+clock-benches: layout venv
+	@{ echo "# clock_benches.txt  Clocked benches of the main rows (written by make clock-benches)"; \
+	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff sweeps ':!signoff/pending' || echo ', with uncommitted edits')"; \
+	   for run in $(CLOCK_BENCH_RUNS); do \
+	       echo "# command: $(CLK_SIM) $$run -j 8"; \
+	       $(CLK_SIM) $$run -j 8 2>&1; echo "# exit status $$?"; \
+	   done; } > records/clock_benches.txt
+	@tail -3 records/clock_benches.txt
+
 # clock-mode limit and mode-change cases at tt, slow and fast, recorded
 # in records/clock_cases.txt
 clock-cases: layout venv
 	python3 scripts/clock_cases.py
 
-.PHONY: crossings crossings-clock supply-ripple clock-cases
+.PHONY: crossings crossings-clock supply-ripple clock-cases clock-benches signoff-clock
 
 # mismatch sweeps, 30 samples at signoff's default seed, recorded in records/
 # on 3 cores: startup about 17 minutes, vcm and fc about 5, thd about 24

@@ -167,7 +167,7 @@ def window_mean(time, wave, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, wave)
-    return float(np.trapz(values, grid) / (stop - start))
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1])) / (2 * (stop - start)))
 
 
 def fit_block(runner, vddl):

@@ -80,6 +80,15 @@ run.
      - input
      - 100 nA into the pin
      - reference current, returned to VSS
+   * - CLK
+     - input
+     - 0 to VDD, 4.096 kHz +/- 1 %, duty 40 to 60 %, edges up to 100 ns
+     - clock reference of the clock mode (section 11); may be absent while
+       MODE is low, and must then sit at a logic level
+   * - MODE
+     - input
+     - 0 or VDD, may change while running
+     - 0 selects the resistor reference, VDD the clock reference
    * - VDD
      - supply
      - 1.62 to 1.98 V
@@ -424,3 +433,90 @@ transistors at 100 and 200 mVpp, as the plot below shows (make model-thd,
 records/model_thd.txt).
 
 .. image:: img/thd_amplitude.png
+
+11. Clock mode
+==============
+
+With MODE high the replica's first port no longer sees the res_high_po
+pair. A copy Is = Iref/200 of the reference current, made by a count of
+identical mirror units, feeds a switched-capacitor resistor of two halves
+about VCM, each an 8.5 pF MIM capacitor switched at CLK. Each half settles
+where the charge taken in one connect phase equals Is/fclk. A sample pulse
+of about 190 ns at the end of the connect phase copies the pair onto the
+hold nodes, which the MODE switches join to the replica's port-1 gates, so
+the replica sees Is/(fclk·Cs) whatever the clock's duty. Gm then equals
+(Iref/Is)·fclk·Cs/(N·k), and the cutoff follows the ratio of the switched
+and ladder MIM capacitors, the count of 200 mirror units and the clock. The
+R copies are cut off at their outputs. With MODE low every switch of the SC
+pair is held closed, which parks both halves and the hold nodes on VCM, and
+the clock may be absent.
+
+11.1 Clock path
+---------------
+
+The clock path's blocks are judged on their own in the filter's sign-off
+run. The table below gives the figures of `signoff sim
+signoff/spar_ladder.toml sc_ref_block phase_gen_block is_divider_block
+--corner tt,slow,fast`. The held-Vr error compares the hold nodes, averaged
+over whole clock periods, with 2·Is/(fclk·Cs) for an ideal Is and the Cs
+read from a copy of the plates. Leakage is that of the switches on one SC
+node at its level, read with the clock stopped and Is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Held Vr (mV)
+     -
+     - 28.69
+     - 25.57
+     - 32.44
+   * - Held Vr error (%)
+     - within 0.5
+     - -0.14
+     - -0.11
+     - -0.16
+   * - Held Vr change, duty 40 or 60 % (%)
+     - at most 0.5
+     - 0.006
+     - 0.006
+     - 0.007
+   * - Switch leakage on an SC node (pA)
+     - at most 0.5
+     - 0.003
+     - 0.001
+     - 0.231
+   * - Divider output drain leakage, top and bottom (pA)
+     -
+     - 0.002
+     - 0.001
+     - 0.105, 0.189
+   * - Iref/Is of the source copy
+     - 198 to 202
+     - 199.64
+     - 199.81
+     - 199.53
+   * - Phase generator power at 4.096 kHz (nW)
+     - at most 10
+     - 4.1
+     - 3.0
+     - 6.1
+   * - Least non-overlap of the phases (ns)
+     - at least 5
+     - 10.0
+     - 17.6
+     - 6.5
+   * - Sample pulse (ns)
+     -
+     - 190
+     - 288
+     - 143
+
+Over 30 mismatch samples at slow the source and sink copies of Is vary by
+1.16 % and 1.74 % (one sigma), and their sum, which sets Vr, by 1.21 %
+(is_divider_block with --samples 30, run once outside the sign-off). The
+divider draws 10.5 nA from VDD.

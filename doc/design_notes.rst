@@ -512,3 +512,60 @@ at the end of the 12 ms run. The bench refused that run, so the fault gave
 no figure instead of a failing one, and the change was taken back. Loading
 the rail stays open until the fault's run can settle or the bench can time
 its settling against the faulty filter.
+
+7. Clock mode
+=============
+
+7.1 Switched-capacitor reference
+--------------------------------
+
+Each half of the SC pair is 8.5 pF of MIM (five 29 um plates) switched
+between its node and VCM, with a 3.4 pF reservoir on the node and a 1.7 pF
+hold capacitor beside the replica's port-1 gates. Is = Iref/200 = 0.5 nA
+from the divider gives 14.4 mV a half at 4.096 kHz, and the held pair
+reads 28.69 mV at tt against 2 Is/(fclk Cs) = 28.73 mV (sc_ref_block, ideal
+Is, real phase generator). The error stays within -0.11 to -0.16 % at the
+three corners, and 40 or 60 % duty moves the held Vr by under 0.01 %.
+
+A half-width dummy on the SC node side of the top-plate switch was
+planned. With the bottom plate opened first, the top-plate switch's charge
+lands in the reservoir alike in both halves, and the dummy moved the held Vr
+by under 0.03 % while it added 60 % to the node's junction leakage at 70 C
+(0.37 against 0.23 pA, sc_ref_block at fast). It was taken out. The dummy on
+the hold side of the sample switch stays.
+
+7.2 Leakage at 70 C
+-------------------
+
+The switches' junctions leak 0.23 pA from each SC node at fast (0.046 % of
+Is, read from the node's drift with the clock stopped and Is off, gmin cut
+to 1 fS), and the divider's output drains add 0.11 pA at the top node and
+0.19 pA at the bottom one (is_divider_block). Both halves leak toward VSS,
+which lowers the top half and deepens the bottom one alike, so the held
+difference keeps only their mismatch. The default gmin of 1 pS would read as
+0.5 pA at 0.45 V, which is why the block benches cut it.
+
+7.3 Start-up from an empty hold
+-------------------------------
+
+The hold nodes start at 0 V, so the loop first sees no Vr and drives VDDL
+to its top, then slews it down with the OTA's 2 nA into 40 pF. Power-up
+therefore settles later than in the resistor mode: 13.1, 13.6 and 14.5 ms at
+tt, slow and fast with a 100 us ramp, and 18.0, 20.2 and 18.6 ms from the
+start of a 10 ms ramp (startup_clk). The slow case with the 10 ms ramp misses
+20 ms by 0.2 ms and stands in signoff/pending.
+
+7.4 Simulation time
+-------------------
+
+A clocked run of the whole filter takes about 65 accepted points a clock
+period with about nine Newton iterations a point (rusage of a 4 ms
+power-up at tt), where the resistor mode takes a few points a period. The
+switching of the SC network, not the phase generator, sets the cost: an
+ideal-pulse stand-in for the generator took as long, and neither gear
+integration, trtol = 40, ngspice's device bypass nor looser abstol and
+vntol made that run faster. KLU, which the clocked decks use, ran the
+resistor mode's startup bench 2.3 times faster than the sparse solver. One
+clocked millisecond costs about 35 CPU-seconds with eight runs side by
+side, so the clock mode's configuration, with its 30 clocked offset samples
+of 22 ms, needs about 15 CPU-hours and runs outside CI.

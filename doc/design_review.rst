@@ -7,7 +7,10 @@ specification alone, by hand calculation, and a second reading of the plan
 followed, also without simulation. Rows 1 to 9 come from the first review and
 rows R1 and R2 from the second. Rows 10 to 15 come from a review of the first
 transistor-level cut, which ran its own decks on the schematic at the three
-corners and at the crossings. Each finding that held is listed below with
+corners and at the crossings. Row 16 comes from a review of the built
+filter on the extracted FDDTA, and rows 22 to 26 from a review of the clock
+mode's plan. Rows 17 to 21 of that review (the model, the measurement code
+and the FDDTA's layout) are not built yet and stand in signoff/pending. Each finding that held is listed below with
 the case that fails, its severity, the fix and the run that covers it.
 Figures quoted as measured come from the typical corner unless a corner is
 named, on the extracted FDDTA where the fix came after the drawing.
@@ -189,3 +192,63 @@ The table below holds one row for each finding.
        76.6 dB over 10 mismatch samples a corner (design notes 3.4). The
        figures go to the datasheet.
      - make supply-ripple (records/supply_ripple.txt)
+   * - 16
+     - The startup bench called VDDL settled within 1 % of its end value,
+       14 mV or about 16 % of Gm, so it read 4.9 ms at slow where VDDL
+       takes 8.8 ms to come within 1 mV.
+     - wrong startup figure
+     - Settled now means VDDL and the replica balance within 1 mV of their
+       final values, with the output common mode within 5 mV and the
+       differential within 1 mV, counted from the start of the supply ramp.
+       A project row runs the bench again with a 10 ms ramp.
+     - startup row (100 us ramp) and startup_slow_ramp row (10 ms ramp) at
+       every corner in the resistor mode; the clock mode's startup bench with
+       both ramps (records/clock_benches.txt)
+   * - 22
+     - With the SC path on the replica's R nodes, the 150 kOhm halves shunt
+       each 30 MOhm SC half, Vr falls to about 0.6 mV and the loop drives
+       VDDL toward VDD.
+     - breaks the clock mode
+     - The SC pair has its own nodes. MODE moves the replica's port-1 gates
+       between the R pair and the held pair with NMOS switches that carry
+       only gate current, and turns the R copies off at their outputs.
+     - the clock mode's ac bench at tt, slow and fast
+       (records/clock_benches.txt)
+   * - 23
+     - The SC node ripples by about Vr and its mean moves with the clock's
+       duty, which would move the cutoff from 219 to 252 Hz between 60 and
+       40 % duty.
+     - breaks the cutoff in clock mode
+     - A 190 ns sample pulse at the end of the connect phase copies the SC
+       node onto the hold nodes, so the replica sees Is/(fclk Cs) whatever
+       the duty. The planted fault that drives the sample switches from the
+       connect phase instead moves Vr by 2.8 % between 50 and 60 % duty.
+     - sc_duty row (sc_ref_block at 40, 50 and 60 % duty, every corner);
+       sample_on_connect_phase fault
+   * - 24
+     - A single instant of the rippling replica outputs judged latching,
+       and a deterministic clock puts every sample on the same phase.
+     - wrong unlatched figure in clock mode
+     - Every clocked bench that judges a level averages it over whole clock
+       periods (eight, or a one-period running mean for settling).
+     - offset_clk, startup_clk and clock_events benches
+   * - 25
+     - In clock mode Gm does not follow Iref, so a reference step shows no
+       loop dynamics, and an ac run on a held rail is not the IP's circuit.
+     - wrong loop and cutoff figures in clock mode
+     - The loop's margin comes from five tones injected in series between
+       the OTA output and the pass gate with the clock running, the cutoff
+       and DC gain from five tones through the clocked filter, and only
+       .noise runs on held levels, which its output says.
+     - loop_clk, ac_clk and noise_clk benches (records/clock_benches.txt)
+   * - 26
+     - Clocked runs of the whole filter were not budgeted.
+     - CI time
+     - The clock is 4.096 kHz. Measured, a clocked run takes about 65
+       accepted points a clock period and costs about ten times the CPU of a
+       resistor-mode run for the same simulated time, so the clock mode's
+       configuration needs several CPU-hours with its 30 offset samples. It
+       runs outside CI (make signoff-clock), and the clock path is judged in
+       CI block by block.
+     - sc_ref_block, phase_gen_block and is_divider_block rows in the
+       filter's configuration; signoff/pending

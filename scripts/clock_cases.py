@@ -3,6 +3,7 @@
 # clock_cases.py  Clock-mode limit and mode-change cases
 #---------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import datetime
 import os
 import re
@@ -13,7 +14,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "sweeps/clock_cases.toml"
 RUNS = "build/clock_cases"
 RECORD = "records/clock_cases.txt"
-JOBS = 3
 LIMIT_MS = 20
 
 # name, what it shows, benches, --at settings, time of the last event (ms)
@@ -32,14 +32,13 @@ CASES = [
      {"mode_off": "15m", "mode_on": "35m", "tend": "60m"}, 35.0),
     ("slow_ramp", "10 ms supply ramp with the clock running", ["startup"], {"tramp": "10m"}, 0.0),
 ]
-CORNERS = "tt,slow,fast"
 
 RESULT = re.compile(r"^(?P<bench>\S+) (?P<corner>tt|slow|fast)(?P<at>(?: \S+=\S+)*): (?P<body>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 
 
-def run(case, benches, at):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", CORNERS, "-j", str(JOBS),
+def run(case, benches, at, corners, jobs):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corners, "-j", str(jobs),
                "--out", f"{RUNS}/{case}"]
     for name, value in at.items():
         command += ["--at", f"{name}={value}"]
@@ -77,6 +76,8 @@ def tree_state():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the clock mode's limit and mode-change cases.")
     parser.add_argument("--cases", help="cases to run, with commas between them (default: all)")
+    parser.add_argument("--corners", default="tt,slow,fast", help="corners, with commas between them")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, shared by the cases")
     args = parser.parse_args(argv)
     chosen = [case for case in CASES if not args.cases or case[0] in args.cases.split(",")]
 
@@ -85,13 +86,12 @@ def main(argv=None):
         "#---------------------------------------------------------------------",
         "# clock_cases.txt  Clock-mode limit and mode-change cases",
         "#---------------------------------------------------------------------",
-        "command    make clock-cases (python3 scripts/clock_cases.py"
-        + (f" --cases {args.cases})" if args.cases else ")"),
+        "command    python3 scripts/clock_cases.py" + "".join(f" {word}" for word in (argv or sys.argv[1:])),
         f"date       {started}",
         f"tree       {tree_state()}",
         f"config     {CONFIG}",
         "",
-        "Each case runs at tt, slow and fast from a 100 us supply ramp unless it says",
+        f"Each case runs at {args.corners} from a 100 us supply ramp unless it says",
         "otherwise. settle_ms is when VDDL and the replica balance last left 1 mV of",
         "their final values (one-period running means), counted from the ramp's start.",
         f"after_event_ms is settle_ms less the last event's time, which must be at most {LIMIT_MS} ms.",
@@ -99,13 +99,16 @@ def main(argv=None):
         "",
     ]
     failed = 0
-    for name, about, benches, at, event_ms in chosen:
-        command, status, text = run(name, benches, at)
+    # The cases run side by side, each with its share of the jobs.
+    share = max(1, args.jobs // len(chosen))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(chosen), args.jobs)) as pool:
+        done = list(pool.map(lambda case: run(case[0], case[2], case[3], args.corners, share), chosen))
+    for (name, about, benches, at, event_ms), (command, status, text) in zip(chosen, done):
         with open(os.path.join(ROOT, RUNS, f"{name}.log"), "w") as handle:
             handle.write(text)
         found = figures_of(text)
         lines += [f"{name}: {about}", f"  command  {' '.join(command)}", f"  exit     {status}"]
-        for corner in CORNERS.split(","):
+        for corner in args.corners.split(","):
             cells = []
             for bench in benches:
                 values = found.get((bench, corner))

@@ -9,9 +9,18 @@ A replica loop sets VDDL so that every FDDTA's Gm equals 1/(N·k·R), which
 makes the cutoff follow the R·C product instead of the supply, the thresholds
 and the temperature.
 
+A clock mode takes the resistor out of the cutoff. With MODE high, a
+switched-capacitor resistor clocked by CLK (4.096 kHz, the always-on
+32.768 kHz crystal divided by 8) carries Is = Iref/200, and its level,
+sampled at the end of each connect phase, drives the replica instead of the
+res_high_po pair. Gm then equals (Iref/Is)·fclk·Cs/(N·k), so the cutoff
+follows a ratio of MIM capacitors, a count of mirror units and the clock.
+With MODE low the filter is the resistor mode and the clock may be absent.
+
 The FDDTA is drawn (layout/fddta.tcl, with Magic and the kit's device
 generators) and every row of the filter runs on its extracted netlist; the
-bias, the tuning loop and the capacitors are simulated from their schematics.
+bias, the tuning loop, the clock path and the capacitors are simulated from
+their schematics.
 
 ## 1. Block diagram
 
@@ -27,6 +36,11 @@ bias, the tuning loop and the capacitors are simulated from their schematics.
             |                              |                                |
             |                    VDDL <----+---- Crail 20 pF                |
             |                      +---- 24 x unit inverter ----> VCM       |
+            |                                                               |
+            | clock mode:  Iref/200 --> SC pair about VCM --sample--> hold  |
+  CLK ----->| phase_gen --> connect, reset, sample phases                   |
+  MODE ---->| MODE moves replica port 1 from R/2 pair to hold pair,        |
+            |      turns the R copies off                                   |
             +----------------------|----------------------------------------+
                                    v
   INP,INN --> [A][B] --node 1-- [C] --node 2-- [D] --node 3--> OUTP,OUTN
@@ -43,10 +57,14 @@ The top cell `spar_ladder` (spice/spar_ladder.spice) has the ports below.
 | OUTP, OUTN | output | VCM ± 50 mV | differential output, at most 1 pF per side, no DC load |
 | VCM | output | 0.40 to 0.53 V over the crossings (0.42 to 0.51 V at the three corners) | common-mode level for the source ahead, a sense node |
 | IREF | input | 100 nA into the pin | reference current, returned to VSS |
+| CLK | input | 0 to VDD, 4.096 kHz ± 1 %, duty 40 to 60 %, edges up to 100 ns | clock reference of the clock mode; may be absent with MODE low, and must then sit at a logic level |
+| MODE | input | 0 or VDD, may change while running | 0: resistor reference; VDD: clock reference |
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | 0 V | |
 
 ## 3. Results
+
+### 3.1 Resistor mode
 
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
@@ -70,7 +88,8 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | Power from VDD (uW) | at most 1.2 | 0.621 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
 | Tuning loop phase margin (deg) | at least 45 | 55.7 | 54.8 | 61.0 | loop |
-| Power-up settling (ms) | at most 20 | 4.0 | 4.9 | 3.3 | startup |
+| Power-up settling (ms) | at most 20 | 9.6 | 10.8 | 7.4 | startup (1) |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.8 | 18.9 | 15.7 | startup (1) |
 | Model cutoff error (%) | within 5 | -0.26 | +0.03 | -0.17 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
@@ -79,7 +98,11 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
 | VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
-Figures in bold miss their row. The four FDDTA rows are the project's own
+Figures in bold miss their row. (1) Settled now means VDDL and the replica
+balance within 1 mV of their final values, counted from the start of the
+supply ramp. These two rows come from `signoff sim signoff/spar_ladder.toml
+startup --corner tt,slow,fast` on the present netlists. The four FDDTA rows
+are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
 
@@ -104,14 +127,26 @@ run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
 The filter's main job at typical (frequency response, step after power-up and
-power) runs and prints its figures with:
+power) runs in both modes and prints its figures with:
 
     make typical
+
+It builds the layout and the Python environment first, runs the resistor
+mode's three benches in about 4 minutes and the clock mode's three clocked
+benches side by side in about 25 minutes on 8 cores. `make typical-resistor`
+and `make typical-clock` run one mode each.
 
 The test command runs the unit tests of the scripts and `signoff run`, whole,
 on each configuration in signoff/:
 
     make test
+
+It takes about 25 minutes on 8 cores (TIMES). The clock path is judged
+there block by block. The clock mode's own configuration,
+sweeps/spar_ladder_clk.toml, runs every locked row on the clocked filter,
+which needs about 15 CPU-hours, so it is run by `make signoff-clock`
+outside CI, and `make clock-benches` runs its main benches without the 30
+offset samples.
 
 `make test` builds the FDDTA's GDS first (`make layout`, into build/gds/;
 it is never committed). `make layout-image` redraws doc/img/fddta_layout.png
@@ -132,6 +167,11 @@ the command that made it:
 | `make input-cm` | input_cm.txt | DC gain against the source's common mode |
 | `make cutoff-attempts` | cutoff_attempt_1.txt to _3.txt | the three tuning-resistor attempts of the cutoff row |
 | `make model-thd` | model_thd.txt | THD of the model filter from 50 to 400 mVpp at each corner, with the transistors at 100 and 200 mVpp |
+| `make signoff-clock` | signoff_clk.txt | the clock mode's whole configuration |
+| `make clock-benches` | clock_benches.txt | the clock mode's ac, thd, loop, startup and model benches at tt, slow and fast, step, power and noise at tt |
+| `make clock-cases` | clock_cases.txt | clock-mode limit and mode-change cases: duty, clock frequency, late clock, clock gap, MODE both ways, slow ramp |
+| `make crossings-clock` | crossings_clk.txt | the clock mode's filter benches at the crossings |
+| `make mismatch-fc-clock` | mismatch_fc_clock.txt | the clock mode's cutoff over 30 samples at tt |
 
 `make venv` installs numpy, scipy and matplotlib (requirements.txt) into
 build/venv for the measurement package, the model bench and the plots;
@@ -143,13 +183,13 @@ runs and records/model_thd.txt.
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias (leaf cells), tune, ladder, spar_ladder |
+| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias, is_divider (Iref/200), phase_gen (switch phases from CLK), sc_ref (switched-capacitor reference) (leaf cells), tune, ladder, spar_ladder |
 | layout/ | fddta.tcl, the Magic script that draws the FDDTA |
 | model/ | fddta.va, the Verilog-A FDDTA with the sinh transfer |
 | spar_measure/ | the measurement package: ngspice raw reader, -3 dB corner, DC gain and polarity, THD, worst over corners |
-| benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps |
+| benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps; the clock mode's decks end in _clk, with clock.spice and clock_post.py |
 | signoff/ | the sign-off configurations (filter, drawn FDDTA), the locked limits and the pending list |
-| sweeps/ | configurations of the crossing, supply-ripple and mismatch sweeps, which add corners or benches to the filter's |
+| sweeps/ | the clock mode's configuration, and those of the crossing, supply-ripple, mismatch and clock-case sweeps, which add corners or benches to a filter's |
 | scripts/ | the sweeps' drivers, the noise-contributor report, the cutoff attempts, the datasheet plots and the layout picture |
 | records/ | results of the runs too long for CI |
 | tests/ | unit tests, their cases and the planted faults |
