@@ -38,6 +38,11 @@ vhb   hb   0    dc 0
 rht   ht   xdut.xtune.xopen.htop  1e15
 rhb   hb   xdut.xtune.xopen.hbot  1e15
 
+* The operating point starts from the rail that a clocked run settles
+* to at each corner, since from zero it can find the unpowered state.
+.param vddl_guess = {vdd < 1.7 ? 1.44 : (vdd > 1.9 ? 1.205 : 1.347)}
+.nodeset v(xdut.vddl) = {vddl_guess}
+
 *----------------------------------------------------------------
 * Measurements
 *----------------------------------------------------------------

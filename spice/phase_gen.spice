@@ -177,8 +177,8 @@ xps_pb          ps             enable      vdd            vdd  sky130_fd_pr__pfe
 xps_na          ps             sampleb     ps_mid         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xps_nb          ps_mid         enable      vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
-* complements taken from the output nets, so that each rises within
-* 1 ns of the fall of its phase
+* psb taken from the ps net, so that it rises within 1 ns of the
+* fall of ps
 xpsb_p          psb            ps          vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
 xpsb_n          psb            ps          vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
