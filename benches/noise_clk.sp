@@ -32,26 +32,24 @@ cop   outp 0  1p
 con   outn 0  1p
 
 * Hold path, open (1e15 Ohm) during the clocked run. For .noise it
-* holds the replica's port-1 nodes at the levels that run settled to.
+* holds the rail and the replica's port-1 nodes at the levels that run
+* settled to, since the operating point with the clock stopped can
+* otherwise fall into the unpowered state.
 vht   ht   0    dc 0
 vhb   hb   0    dc 0
+vhl   hl   0    dc 0
 rht   ht   xdut.xtune.xopen.htop  1e15
 rhb   hb   xdut.xtune.xopen.hbot  1e15
-
-* The operating point starts from the rail that a clocked run settles
-* to at each corner, since from zero it can find the unpowered state.
-.param vddl_guess = {vdd < 1.7 ? 1.44 : (vdd > 1.9 ? 1.205 : 1.347)}
-.nodeset v(xdut.vddl) = {vddl_guess}
+rhl   hl   xdut.vddl              1e15
 
 *----------------------------------------------------------------
 * Measurements
 *----------------------------------------------------------------
 * .noise cannot run with the clock switching, so this is an estimate:
-* a clocked run settles the loop, its held Vr is put back by the hold
-* path with the clock stopped low, and the loop then sets the rail at
-* the operating point. The SC resistor's own noise and any noise
-* folded by the sampling are not counted. The default sparse solver
-* is kept, since KLU breaks .noise.
+* a clocked run settles the loop, and its rail and held Vr are put back
+* by the hold path with the clock stopped low. The rail's own noise,
+* the SC resistor's and any noise folded by the sampling are not
+* counted. The default sparse solver is kept, since KLU breaks .noise.
 .control
 set num_threads=1
 save xdut.vddl xdut.xtune.xopen.htop xdut.xtune.xopen.hbot
@@ -67,8 +65,10 @@ echo "vddl_clocked_v = $&vddlclk"
 echo "vr_held_mv = $&vr_mv"
 alter vht dc = $&vtop
 alter vhb dc = $&vbot
+alter vhl dc = $&vddlclk
 alter rht resistance = 1
 alter rhb resistance = 1
+alter rhl resistance = 1
 
 op
 let vddl_op = v(xdut.vddl)

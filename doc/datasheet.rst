@@ -22,6 +22,10 @@ MIM capacitors instead of the supply, the thresholds and the temperature.
 A bank of 24 unit inverters on the same rail gives the common-mode level
 VCM at which the input must be applied.
 
+With MODE high the replica sees a switched-capacitor reference clocked at
+4.096 kHz instead of the resistor, so the cutoff follows a ratio of MIM
+capacitors and the clock (section 11).
+
 Every figure below names the run that made it. Transistor figures come from
 the filter with the FDDTA extracted from its layout and the bias, tuning
 loop and capacitors as schematics, unless a table says otherwise. Model
@@ -520,3 +524,59 @@ Over 30 mismatch samples at slow the source and sink copies of Is vary by
 1.16 % and 1.74 % (one sigma), and their sum, which sets Vr, by 1.21 %
 (is_divider_block with --samples 30, run once outside the sign-off). The
 divider draws 10.5 nA from VDD.
+
+11.2 Filter in clock mode
+-------------------------
+
+The table below gives the clocked filter's main figures, each from one
+`signoff sim` call of the clock mode's configuration
+(sweeps/spar_ladder_clk.toml) at the corner shown, as recorded in
+records/clock_benches.txt. The cutoff comes from five tones through the
+clocked filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Cutoff (Hz)
+     - 251.4
+     - 253.4
+     - 249.0
+   * - Gain at 50 Hz (dB)
+     - -0.09
+     - -0.09
+     - -0.09
+   * - Attenuation at 2 kHz (dB)
+     - 53.9
+     - 53.6
+     - 54.1
+   * - THD, 50 Hz, 100 mVpp (%)
+     - 0.47
+     - 0.39
+     - 0.46
+   * - Loop phase margin (deg)
+     - 54.5
+     - 67.4
+     - 43.1
+   * - Power-up settling, 100 us and 10 ms ramps (ms)
+     - 13.1, 18.0
+     - 13.6, 20.2
+     - 14.5, 18.6
+   * - VDDL (V)
+     - 1.347
+     - 1.441
+     - 1.205
+
+The cutoff spreads by 1.7 % over the three corners, against 58 % in the
+resistor mode. Gm is proportional to fclk, so a clock 1 % off should move
+the cutoff by 1 %, but the filter was not run with CLK 1 % fast or slow. The
+held Vr moves under 0.01 % between 40 and 60 % duty (section 11.1). The filter draws 0.477 uW from VDD at tt in clock
+mode (power bench), 0.14 uW less than in the resistor mode, since the R
+copies are off and the clock path adds 10.5 nA in the divider and about
+4 nW in the phase generator. The loop's margin at fast and the slow power-up
+with a 10 ms ramp miss their rows and stand in signoff/pending, as do the
+clock mode's offset over 30 samples, its runs at the crossings and its
+cutoff over mismatch, which were not run for their CPU time.

@@ -569,3 +569,30 @@ resistor mode's startup bench 2.3 times faster than the sparse solver. One
 clocked millisecond costs about 35 CPU-seconds with eight runs side by
 side, so the clock mode's configuration, with its 30 clocked offset samples
 of 22 ms, needs about 15 CPU-hours and runs outside CI.
+
+7.5 Loop margin at fast
+-----------------------
+
+In clock mode the held Vr follows 1/Cs, so it is 32.6 mV at fast against
+about 26 mV for Iref·R in the resistor mode, where R is low there. The
+replica's output current moves with Vr times the slope of Gm against the
+rail, so the loop gain rises with it: the loop crosses over at 151.6 Hz with
+43.1 degrees of margin at fast, against 126.9 Hz and 54.5 degrees at tt and
+69.6 Hz and 67.4 degrees at slow (loop bench of the clock mode, tones of
+1 mV injected in series between the OTA output and the pass gate). The row
+asks for 45 degrees. The plan's own lever, a series resistor that adds a
+zero beside the pass-gate capacitor, needs about 13 MOhm for a zero near
+300 Hz with 40 pF, and was not tried, and a smaller OTA tail would slow the
+power-up that already sits near its limit. The miss stands in
+signoff/pending.
+
+7.6 Noise on held levels
+------------------------
+
+The clock mode's noise bench first put back only the held Vr, through 1 Ohm
+from bench sources with the clock stopped low, and let the loop set the
+rail at the operating point. That operating point found the unpowered state
+(VDDL near 0 V), a start from the clocked rail by nodeset did not help, and
+.noise did not converge. The bench now holds the rail too, at the level
+that the clocked run settled to, as the plan has it, so the rail's own noise
+is not counted.

@@ -119,6 +119,53 @@ slow and fast with the source 15 mV above VCM, +0.62, +0.65 and +0.52 dB at
 20 mV above, and -0.13 to +0.16 dB at 40 mV below. Points below -40 mV were
 not run.
 
+### 3.2 Clock mode
+
+The table below gives the locked rows in clock mode, with MODE high and CLK
+at 4.096 kHz and 50 % duty from the supply ramp on. The clock mode's
+configuration (sweeps/spar_ladder_clk.toml) was not run whole, since it
+needs about 15 CPU-hours; every figure comes from one `signoff sim` call of
+its bench at the corner shown, recorded with its command in
+records/clock_benches.txt, on the FDDTA extracted from its layout. A linear
+analysis cannot run with the clock switching, so the cutoff, the DC gain and
+the stopband come from five tones (50, 200, 250, 300 and 2000 Hz) through
+the clocked filter, the DC gain being the gain at 50 Hz, and the loop's
+margin from five tones injected between the OTA output and the pass gate.
+The noise is an estimate from .noise on the levels of a clocked run, with
+the clock stopped and the rail and the held Vr put back by bench sources,
+which leaves out the rail's and the switched capacitors' own noise.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| -3 dB frequency (Hz) | 200 to 300 | 251.4 | 253.4 | 249.0 | ac |
+| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 251.4 | 253.4 | 249.0 | ac |
+| Gain at 50 Hz, as DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.09 | -0.09 | ac |
+| Attenuation at 2 kHz (dB) | at least 40 | 53.9 | 53.6 | 54.1 | ac |
+| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.47 | 0.39 | 0.46 | thd |
+| Input noise, 1 to 250 Hz, held levels (uVrms) | at most 60 | NOISE | | | noise |
+| Output offset sigma (mV) | at most 6 | | not run | | offset |
+| Samples unlatched | every one | | not run | | offset |
+| Power from VDD (uW) | at most 1.2 | 0.477 | | | power |
+| Step overshoot (%) | 4 to 12 | 8.55 | | | step |
+| Tuning loop phase margin (deg) | at least 45 | 54.5 | 67.4 | **43.1** | loop |
+| Power-up settling (ms) | at most 20 | 13.1 | 13.6 | 14.5 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 18.0 | **20.2** | 18.6 | startup |
+| Model cutoff error (%) | within 5 | -0.34 | not run | not run | model |
+| Dynamic range, stretch (dB) | at least 60 | 64.8 | | | model |
+| Held Vr (mV) | | 28.76 | 25.60 | 32.57 | startup |
+| VDDL (V) | | 1.347 | 1.441 | 1.205 | startup |
+| VCM (V) | | 0.469 | 0.521 | 0.410 | startup |
+
+Figures in bold miss their row, and both stand in signoff/pending with the
+rows not run. The cutoff moves by 1.7 % over the three corners, where the
+resistor mode's moves by 58 %, because Cs and the ladder's capacitors are
+the same MIM: the held Vr follows 1/Cs (25.6 mV at slow, 32.6 mV at fast)
+and Gm with it. At fast the loop crosses over at 152 Hz with 43.1 degrees of
+margin, against 122 Hz and 61 degrees in the resistor mode, because the
+larger Vr there raises the replica's gain in the loop. The clock path's
+blocks are judged in CI (section 11.1 of the datasheet): the held Vr is
+within 0.16 % of Is/(fclk·Cs) and moves under 0.01 % over 40 to 60 % duty.
+
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on the design
