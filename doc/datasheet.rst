@@ -580,3 +580,29 @@ copies are off and the clock path adds 10.5 nA in the divider and about
 with a 10 ms ramp miss their rows and stand in signoff/pending, as do the
 clock mode's offset over 30 samples, its runs at the crossings and its
 cutoff over mismatch, which were not run for their CPU time.
+
+11.3 Clock and mode events
+--------------------------
+
+The cases below ran at tt from a 100 us supply ramp (make clock-cases with
+its --cases and --corners options, records/clock_cases.txt). Settling is
+judged as in the startup bench, VDDL and the replica balance within 1 mV of
+their final values on one-period running means, and is given after the
+last event.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settled after the last event (ms)
+   * - No clock at power-up, the clock starts at 10 ms
+     - 19.3
+   * - The clock stops at 15 ms for 5 ms
+     - 11.3
+   * - MODE falls at 15 ms and rises at 35 ms
+     - 8.0
+
+Without a clock the SC nodes run to the ends of the Is copies' range, so
+the first samples after the clock starts hold a Vr far too large, and the
+loop needs most of the 20 ms to recover. The duty of 40 and 60 %, a clock
+1 % off and the slow and fast corners were not run on the whole filter.
