@@ -32,15 +32,20 @@ cop   outp 0  1p
 con   outn 0  1p
 
 * Hold path, open (1e15 Ohm) during the clocked run. For .noise it
-* holds the rail and the replica's port-1 nodes at the levels that run
-* settled to, since the operating point with the clock stopped can
-* otherwise fall into the unpowered state.
+* holds the rail, the replica's port-1 nodes and the SC nodes at the
+* levels that run settled to. With the clock stopped the SC nodes have
+* no DC path but Is, and the rail's operating point can fall into the
+* unpowered state.
 vht   ht   0    dc 0
 vhb   hb   0    dc 0
 vhl   hl   0    dc 0
+vst   st   0    dc 0
+vsb   sb   0    dc 0
 rht   ht   xdut.xtune.xopen.htop  1e15
 rhb   hb   xdut.xtune.xopen.hbot  1e15
 rhl   hl   xdut.vddl              1e15
+rst   st   xdut.xtune.xopen.isrc  1e15
+rsb   sb   xdut.xtune.xopen.isnk  1e15
 
 *----------------------------------------------------------------
 * Measurements
@@ -52,7 +57,7 @@ rhl   hl   xdut.vddl              1e15
 * counted. The default sparse solver is kept, since KLU breaks .noise.
 .control
 set num_threads=1
-save xdut.vddl xdut.xtune.xopen.htop xdut.xtune.xopen.hbot
+save xdut.vddl xdut.xtune.xopen.htop xdut.xtune.xopen.hbot xdut.xtune.xopen.isrc xdut.xtune.xopen.isnk
 let per = 1/4096
 let tend = 14m
 let tfrom = tend - 8*per
@@ -60,15 +65,21 @@ tran 20u 14m 0 20u uic
 meas tran vddlclk avg v(xdut.vddl) from=$&tfrom to=$&tend
 meas tran vtop avg v(xdut.xtune.xopen.htop) from=$&tfrom to=$&tend
 meas tran vbot avg v(xdut.xtune.xopen.hbot) from=$&tfrom to=$&tend
+meas tran vsrc avg v(xdut.xtune.xopen.isrc) from=$&tfrom to=$&tend
+meas tran vsnk avg v(xdut.xtune.xopen.isnk) from=$&tfrom to=$&tend
 let vr_mv = 1000*(vtop - vbot)
 echo "vddl_clocked_v = $&vddlclk"
 echo "vr_held_mv = $&vr_mv"
 alter vht dc = $&vtop
 alter vhb dc = $&vbot
 alter vhl dc = $&vddlclk
+alter vst dc = $&vsrc
+alter vsb dc = $&vsnk
 alter rht resistance = 1
 alter rhb resistance = 1
 alter rhl resistance = 1
+alter rst resistance = 1
+alter rsb resistance = 1
 
 op
 let vddl_op = v(xdut.vddl)

@@ -592,7 +592,11 @@ signoff/pending.
 The clock mode's noise bench first put back only the held Vr, through 1 Ohm
 from bench sources with the clock stopped low, and let the loop set the
 rail at the operating point. That operating point found the unpowered state
-(VDDL near 0 V), a start from the clocked rail by nodeset did not help, and
-.noise did not converge. The bench now holds the rail too, at the level
-that the clocked run settled to, as the plan has it, so the rail's own noise
-is not counted.
+(VDDL near 0 V), and a start from the clocked rail by nodeset did not help.
+With the rail held too, as the plan has it, the operating point came out at
+1.3459 V, but the operating point that .noise computes for itself did not
+converge, so neither run gave a figure (noise bench of
+sweeps/spar_ladder_clk.toml at tt, twice). With the clock stopped the SC
+nodes have no DC path but Is. The bench now holds them as well, at their
+clocked levels; that version has not been run yet, and the clock mode's
+noise stands in signoff/pending.

@@ -142,7 +142,7 @@ which leaves out the rail's and the switched capacitors' own noise.
 | Gain at 50 Hz, as DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.09 | -0.09 | ac |
 | Attenuation at 2 kHz (dB) | at least 40 | 53.9 | 53.6 | 54.1 | ac |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.47 | 0.39 | 0.46 | thd |
-| Input noise, 1 to 250 Hz, held levels (uVrms) | at most 60 | NOISE | | | noise |
+| Input noise, 1 to 250 Hz, held levels (uVrms) | at most 60 | 30.2 (2) | | | model |
 | Output offset sigma (mV) | at most 6 | | not run | | offset |
 | Samples unlatched | every one | | not run | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.477 | | | power |
@@ -157,7 +157,11 @@ which leaves out the rail's and the switched capacitors' own noise.
 | VCM (V) | | 0.469 | 0.521 | 0.410 | startup |
 
 Figures in bold miss their row, and both stand in signoff/pending with the
-rows not run. The cutoff moves by 1.7 % over the three corners, where the
+rows not run. (2) The noise bench ran twice and its .noise analysis did
+not converge on the held levels (design notes 7.6). The figure given is the
+model bench's own .noise of the filter in clock mode, with the clock
+stopped low and the held Vr of its clocked tuning run put back, from which
+it takes the dynamic range. The cutoff moves by 1.7 % over the three corners, where the
 resistor mode's moves by 58 %, because Cs and the ladder's capacitors are
 the same MIM: the held Vr follows 1/Cs (25.6 mV at slow, 32.6 mV at fast)
 and Gm with it. At fast the loop crosses over at 152 Hz with 43.1 degrees of
