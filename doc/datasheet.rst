@@ -153,7 +153,7 @@ in bold miss their row.
    * - Output offset sigma, 30 samples (mV)
      - at most 6
      -
-     - 2.61
+     - 1.86
      -
      - offset
    * - Samples starting unlatched
@@ -164,7 +164,7 @@ in bold miss their row.
      - offset
    * - Power from VDD (uW)
      - at most 1.2
-     - 0.621
+     - 0.641
      -
      -
      - power
@@ -176,15 +176,21 @@ in bold miss their row.
      - step
    * - Tuning loop phase margin (deg)
      - at least 45
-     - 55.7
-     - 54.8
-     - 61.0
+     - 55.5
+     - 54.7
+     - 60.9
      - loop
    * - Power-up settling (ms)
      - at most 20
-     - 4.0
-     - 4.9
-     - 3.3
+     - 9.6
+     - 10.8
+     - 7.4
+     - startup
+   * - Power-up settling, 10 ms ramp (ms)
+     - at most 20
+     - 16.8
+     - 18.9
+     - 15.7
      - startup
 
 The response, the input noise density and the step response at typical
@@ -306,7 +312,7 @@ supply more closely.
 7. Power
 ========
 
-The filter draws 0.621 uW from VDD at tt (power bench, from a transient
+The filter draws 0.641 uW from VDD at tt (power bench, from a transient
 that starts at a supply ramp, with the reference current excluded). The
 rail VDDL settles at 1.341, 1.405 and 1.237 V and VCM at 0.466, 0.505 and
 0.424 V at tt, slow and fast (startup bench).
@@ -574,9 +580,9 @@ The cutoff spreads by 1.7 % over the three corners, against 58 % in the
 resistor mode. Gm is proportional to fclk, so a clock 1 % off should move
 the cutoff by 1 %, but the filter was not run with CLK 1 % fast or slow. The
 held Vr moves under 0.01 % between 40 and 60 % duty (section 11.1). The filter draws 0.477 uW from VDD at tt in clock
-mode (power bench), 0.14 uW less than in the resistor mode, since the R
-copies are off and the clock path adds 10.5 nA in the divider and about
-4 nW in the phase generator. The loop's margin at fast and the slow power-up
+mode (power bench), 0.16 uW less than in the resistor mode, since the R
+copies are off there. The divider's 10.5 nA runs in both modes, and the
+phase generator adds about 4 nW. The loop's margin at fast and the slow power-up
 with a 10 ms ramp miss their rows and stand in signoff/pending, as do the
 clock mode's offset over 30 samples, its runs at the crossings and its
 cutoff over mismatch, which were not run for their CPU time.

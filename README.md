@@ -69,7 +69,8 @@ The top cell `spar_ladder` (spice/spar_ladder.spice) has the ports below.
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
-one `signoff run signoff/spar_ladder.toml` on the committed netlists, with
+one `signoff run signoff/spar_ladder.toml` on the committed netlists (the
+run of `.ci/run` before this landing), with
 the FDDTA extracted from its layout and the other blocks as schematics; the
 last column names the bench within that run. The model rows compare the
 Verilog-A FDDTA (model/fddta.va), fitted at each corner, with the same
@@ -77,19 +78,19 @@ transistors. doc/datasheet.rst gives the full characteristics.
 
 | Row | Limit | tt | slow | fast | Run (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 240.0 | **193.3** | **305.6** | ac |
+| -3 dB frequency (Hz) | 200 to 300 | 240.1 | **193.3** | **305.6** | ac |
 | DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.10 | -0.09 | ac |
 | DC gain, source 10 mV off VCM (dB) | -1.5 to +0.5 | -0.26 to +0.21 | -0.26 to +0.21 | -0.26 to +0.18 | ac |
 | Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.2 | 48.9 | ac |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.48 | 0.69 | 0.27 | thd |
 | Input noise, 1 to 250 Hz (uVrms) | at most 60 | 31.1 | | | noise |
-| Output offset sigma (mV) | at most 6 | | 2.61 (30 samples) | | offset |
+| Output offset sigma (mV) | at most 6 | | 1.86 (30 samples) | | offset |
 | Samples unlatched | every one | | 30 of 30 | | offset |
-| Power from VDD (uW) | at most 1.2 | 0.621 | | | power |
+| Power from VDD (uW) | at most 1.2 | 0.641 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 55.7 | 54.8 | 61.0 | loop |
-| Power-up settling (ms) | at most 20 | 9.6 | 10.8 | 7.4 | startup (1) |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.8 | 18.9 | 15.7 | startup (1) |
+| Tuning loop phase margin (deg) | at least 45 | 55.5 | 54.7 | 60.9 | loop |
+| Power-up settling (ms) | at most 20 | 9.6 | 10.8 | 7.4 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.8 | 18.9 | 15.7 | startup |
 | Model cutoff error (%) | within 5 | -0.26 | +0.03 | -0.17 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
@@ -98,11 +99,12 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
 | VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
-Figures in bold miss their row. (1) Settled now means VDDL and the replica
-balance within 1 mV of their final values, counted from the start of the
-supply ramp. These two rows come from `signoff sim signoff/spar_ladder.toml
-startup --corner tt,slow,fast` on the present netlists. The four FDDTA rows
-are the project's own
+Figures in bold miss their row. Power-up counts as settled once VDDL and
+the replica balance stay within 1 mV of their final values, timed from the
+start of the supply ramp. The offset's 30 samples are drawn anew whenever
+devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
+path, and the divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
+rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
 
@@ -192,8 +194,10 @@ on each configuration in signoff/:
 
     make test
 
-It takes about 25 minutes on 8 cores (TIMES). The clock path is judged
-there block by block. The clock mode's own configuration,
+In the last run of `.ci/run` it took about 75 minutes on 8 cores, most of
+it in the resistor mode's 30 offset samples, while up to eleven clocked runs
+shared the machine; the whole `.ci/run` took about 21 minutes before the
+clock path was added. The clock path is judged there block by block. The clock mode's own configuration,
 sweeps/spar_ladder_clk.toml, runs every locked row on the clocked filter,
 which needs about 15 CPU-hours, so it is run by `make signoff-clock`
 outside CI, and `make clock-benches` runs its main benches without the 30
