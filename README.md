@@ -184,9 +184,11 @@ power) runs in both modes and prints its figures with:
 
     make typical
 
-It builds the layout and the Python environment first, runs the resistor
-mode's three benches in about 4 minutes and the clock mode's three clocked
-benches side by side in about 25 minutes on 8 cores. `make typical-resistor`
+It builds the layout and the Python environment first, then runs the
+resistor mode's three benches in about 7 minutes and the clock mode's three
+clocked benches side by side in about 20 minutes on 8 cores (the last run of
+`.ci/run`, which runs it after `make test`; the whole of that run took 98
+minutes). `make typical-resistor`
 and `make typical-clock` run one mode each.
 
 The test command runs the unit tests of the scripts and `signoff run`, whole,
