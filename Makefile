@@ -134,7 +134,8 @@ mismatch: layout venv
 $(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout venv
 	$(MISMATCH) $(@:mismatch-%=%) --target $@
 
-# cutoff over 30 samples at tt in clock mode, about 150 CPU-minutes
+# cutoff over 30 samples at tt in clock mode, about 10 CPU-hours (30 clocked
+# ac runs of about 21 CPU-minutes each)
 mismatch-fc-clock: mismatch-fc_clock
 
 # Verilog-A FDDTA model
