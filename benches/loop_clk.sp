@@ -13,8 +13,8 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-* five tones of 1 mV peak, each a whole number of periods in the
-* 20 ms window
+* six tones of 1 mV peak, each a whole number of periods in the
+* 40 ms window; 25 Hz, since at slow the loop crosses over near 50 Hz
 .param ainj = 1m
 
 *----------------------------------------------------------------
@@ -43,7 +43,8 @@ cwl      vddl 0     50f
 cop      outp 0     1p
 con      outn 0     1p
 
-vi1   pg   i1   sin(0 {ainj} 50)
+vi0   pg   i0   sin(0 {ainj} 25)
+vi1   i0   i1   sin(0 {ainj} 50)
 vi2   i1   i2   sin(0 {ainj} 100)
 vi3   i2   i3   sin(0 {ainj} 150)
 vi4   i3   i4   sin(0 {ainj} 200)
@@ -53,13 +54,13 @@ vi5   i4   ota  sin(0 {ainj} 300)
 * Measurements
 *----------------------------------------------------------------
 * The post script takes T = -v(ota)/v(pg) at each tone over 14 to
-* 34 ms, after the loop has settled. KLU is used for speed.
+* 54 ms, after the loop has settled. KLU is used for speed.
 .option klu
 .control
 set num_threads=1
 save ota pg vddl
-tran 10u 34m 0 20u uic
+tran 10u 54m 0 20u uic
 write loop.raw ota pg vddl
-meas tran vddl_v avg v(vddl) from=14m to=34m
+meas tran vddl_v avg v(vddl) from=14m to=54m
 .endc
 .end

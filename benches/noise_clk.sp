@@ -70,17 +70,25 @@ meas tran vsnk avg v(xdut.xtune.xopen.isnk) from=$&tfrom to=$&tend
 let vr_mv = 1000*(vtop - vbot)
 echo "vddl_clocked_v = $&vddlclk"
 echo "vr_held_mv = $&vr_mv"
-alter vht dc = $&vtop
-alter vhb dc = $&vbot
-alter vhl dc = $&vddlclk
-alter vst dc = $&vsrc
-alter vsb dc = $&vsnk
+* The tran leaves ngspice's state in a form from which the operating
+* point of .noise did not converge (three runs at tt), so the levels are kept
+* as variables and the circuit is reset before the hold path closes.
+set lvtop = $&vtop
+set lvbot = $&vbot
+set lvddl = $&vddlclk
+set lvsrc = $&vsrc
+set lvsnk = $&vsnk
+reset
+alter vht dc = $lvtop
+alter vhb dc = $lvbot
+alter vhl dc = $lvddl
+alter vst dc = $lvsrc
+alter vsb dc = $lvsnk
 alter rht resistance = 1
 alter rhb resistance = 1
 alter rhl resistance = 1
 alter rst resistance = 1
 alter rsb resistance = 1
-
 op
 let vddl_op = v(xdut.vddl)
 echo "vddl_held_v = $&vddl_op"

@@ -34,7 +34,8 @@ vpgref pgref  0     dc {vpg}
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdut  inp inn out tail vdd 0  ota5t
+* zoff on vdd: the zero resistor in, as after power-up
+xdut  inp inn out tail vdd vdd 0  ota5t
 
 *----------------------------------------------------------------
 * Measurements

@@ -42,7 +42,7 @@ floating capacitors, with the tuning loop beside it.
                +--------------------- tune ---------------------------+
      IREF ---->| bias -> R -> replica (10 x FDDTA) -> error OTA       |
                |                                         |            |
-     VDD ----->|                           pass PMOS <---+  (40 pF)   |
+     VDD ----->|                           pass PMOS <---+  40 pF+Rz  |
                |                              |                       |
                |               VDDL <---------+--- Crail 20 pF        |
                |                 +--- 24 x unit inverter ---> VCM     |
@@ -174,24 +174,30 @@ in bold miss their row.
      -
      -
      - step
-   * - Tuning loop phase margin (deg)
+   * - Tuning loop phase margin (deg) (1)
      - at least 45
-     - 55.5
-     - 54.7
-     - 60.9
+     - 67.9
+     - 71.6
+     - 69.2
      - loop
-   * - Power-up settling (ms)
+   * - Power-up settling (ms) (1)
      - at most 20
-     - 9.6
-     - 10.8
-     - 7.4
+     - 8.0
+     - 7.0
+     - 6.9
      - startup
-   * - Power-up settling, 10 ms ramp (ms)
+   * - Power-up settling, 10 ms ramp (ms) (1)
      - at most 20
-     - 16.8
-     - 18.9
+     - 13.8
      - 15.7
+     - 13.2
      - startup
+
+(1) From the ``signoff sim`` calls of records/loop_zero.txt, after the error
+OTA's capacitor gained its series resistor and start-up bypass (design
+notes, section 3.5); the run named above read 55.5, 54.7 and 60.9 degrees
+and 9.6, 10.8 and 7.4 ms (16.8, 18.9 and 15.7 ms with the 10 ms ramp)
+before it. The zero leaves the operating point as it was.
 
 The response, the input noise density and the step response at typical
 are drawn below (make plots).
@@ -564,34 +570,40 @@ clocked filter.
      - 0.39
      - 0.46
    * - Loop phase margin (deg)
-     - 54.5
-     - 67.4
-     - 43.1
+     - 65.6
+     - 82.2
+     - 54.8
    * - Power-up settling, 100 us and 10 ms ramps (ms)
-     - 13.1, 18.0
-     - 13.6, 20.2
-     - 14.5, 18.6
+     - 11.0, 16.7
+     - 14.9, 19.1
+     - 12.2, 15.6
    * - VDDL (V)
      - 1.347
      - 1.441
      - 1.205
 
 The cutoff spreads by 1.7 % over the three corners, against 58 % in the
-resistor mode. Gm is proportional to fclk, so a clock 1 % off should move
-the cutoff by 1 %, but the filter was not run with CLK 1 % fast or slow. The
-held Vr moves under 0.01 % between 40 and 60 % duty (section 11.1). The filter draws 0.477 uW from VDD at tt in clock
+resistor mode. Gm is proportional to fclk, and a clock 1 % slow or fast
+moves the cutoff by -1.01 and +1.01 % (248.86 and 253.94 Hz at tt, against
+251.4 Hz), while 40 and 60 % duty leave it at 251.39 and 251.38 Hz (ac
+bench, section 11.3). The held Vr moves under 0.01 % between 40 and 60 %
+duty (section 11.1). The filter draws 0.477 uW from VDD at tt in clock
 mode (power bench), 0.16 uW less than in the resistor mode, since the R
 copies are off there. The divider's 10.5 nA runs in both modes, and the
-phase generator adds about 4 nW. The loop's margin at fast and the slow power-up
-with a 10 ms ramp miss their rows and stand in signoff/pending, as do the
-clock mode's offset over 30 samples, its runs at the crossings and its
-cutoff over mismatch, which were not run for their CPU time.
+phase generator adds about 4 nW. The loop's margin and the power-up come
+from runs made after the loop gained its zero (design notes, section 3.5),
+which took the margin at fast from 43.1 to 54.8 degrees and the slow
+power-up with a 10 ms ramp from 20.2 to 19.1 ms; the other figures are from
+the tree before it. The clock mode's runs at the crossings and its cutoff
+over mismatch were not run for their CPU time and stand in signoff/pending.
 
 11.3 Clock and mode events
 --------------------------
 
 The cases below ran at tt from a 100 us supply ramp (make clock-cases with
-its --cases and --corners options, records/clock_cases.txt). Settling is
+its --cases and --corners options, records/clock_cases.txt), on the tree
+before the loop gained its zero (design notes, section 3.5), and were not
+run again with it. Settling is
 judged as in the startup bench, VDDL and the replica balance within 1 mV of
 their final values on one-period running means, and is given after the
 last event.
@@ -610,5 +622,8 @@ last event.
 
 Without a clock the SC nodes run to the ends of the Is copies' range, so
 the first samples after the clock starts hold a Vr far too large, and the
-loop needs most of the 20 ms to recover. The duty of 40 and 60 %, a clock
-1 % off and the slow and fast corners were not run on the whole filter.
+loop needs most of the 20 ms to recover. The duty of 40 and 60 % and a
+clock 1 % slow and fast ran through the ac bench alone, with the zero in
+the loop (--benches ac, records/clock_cases.txt): the cutoffs of section
+11.2. Their power-up, MODE falling alone and the slow and fast corners were
+not run on the whole filter.

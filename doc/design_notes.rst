@@ -341,6 +341,43 @@ ripple at all: over 10 samples a corner it rejects it by at least 96.2,
 76.6 and 99.0 dB. No row of the specification holds supply rejection; the
 figures go to the datasheet.
 
+3.5 A zero for the loop's margin
+--------------------------------
+
+The loop's phase at its crossover is spent in three places (loop bench at
+fast, with the tuning resistor lengthened so that Vr is the clock mode's
+33 mV): the OTA's capacitor takes 90 degrees, the replica outputs, loaded
+by the OTA's 1600 um2 input gates, 25 degrees, and the OTA's mirror 16.
+That left 47 degrees, and 43.1 in clock mode (section 7.5). The OTA's
+capacitor now returns to vdd through a string of twelve 0.55/20 PMOS units
+in triode, 6.6 MOhm at tt (8.7 at slow, 5.6 at fast), which puts a zero
+near 600 Hz. The resistor-mode margins rise from 55.5, 54.7 and 60.9 to
+67.9, 71.6 and 69.2 degrees at tt, slow and fast, with the crossovers
+nearly where they were (143, 139 and 123 Hz), and the stand-in for the
+clock mode at fast from 47.4 to 58.4 degrees (records/loop_zero.txt).
+
+Two first cuts failed:
+
+- An NMOS string between the OTA output and the capacitor, gates on vdd,
+  put 40 junctions on the pass gate, and ngspice's gmin across each (1.2 pA
+  a unit at 0.6 V) took the OTA's gain from 76 to 54 dB and moved its
+  offset to +0.2 to +1.6 mV, out of the ota_offset row at slow
+  (ota5t_block at each corner). On the vdd side of the capacitor the
+  string's drains and wells sit at vdd, and no DC current reaches the
+  OTA's output: the gain and the offset figures came back unchanged.
+  0.42/20 NMOS units have no valid model at slow (Pclm below zero).
+- With the string on the vdd side, the start-up branch's 80 nA dropped
+  0.7 V across it, so the pass gate fell at once, VDDL passed the branch's
+  0.45 V threshold and the branch let go before the capacitor had moved.
+  The pass gate then sprang back, and the OTA's 2 nA slewed the 40 pF for
+  the rest: power-up took 19.1, 27.8 and 10.6 ms at tt, slow and fast, and
+  37.2 ms at slow with a 10 ms ramp (startup). A PMOS switch now shorts
+  the string while the branch runs, driven by an inverter on the branch's
+  sense node. Power-up settles in 8.0, 7.0 and 6.9 ms, and 13.8, 15.7 and
+  13.2 ms with a 10 ms ramp, faster than before the zero (9.6, 10.8 and
+  7.4 ms, 16.8, 18.9 and 15.7 ms), since the loop's settling is better
+  damped.
+
 4. Cutoff over the corners
 ==========================
 
@@ -430,7 +467,8 @@ follows the transistors and the supply: with R and C low at 0 C the cutoff
 is 323.6 Hz with ss transistors at 1.62 V and 316.2 Hz with ff at 1.98 V.
 
 Every other row holds at every crossing. The least margins are the loop's
-phase margin, 50.1 degrees for ff with R and C high (crossover 145 Hz), the
+phase margin, 50.1 degrees for ff with R and C high (crossover 145 Hz, a run
+made before the loop's zero of section 3.5), the
 OTA's room above the pass gate, 0.25 V in the same case, and THD, 0.69 % at
 slow. c3/c1 reads 8.32 per V2 for ff with R and C low at 0 C (fddta_block,
 extracted), inside the project's row of 10, where the first cut read 11.3,
@@ -550,10 +588,18 @@ difference keeps only their mismatch. The default gmin of 1 pS would read as
 
 The hold nodes start at 0 V, so the loop first sees no Vr and drives VDDL
 to its top, then slews it down with the OTA's 2 nA into 40 pF. Power-up
-therefore settles later than in the resistor mode: 13.1, 13.6 and 14.5 ms at
+therefore settled later than in the resistor mode: 13.1, 13.6 and 14.5 ms at
 tt, slow and fast with a 100 us ramp, and 18.0, 20.2 and 18.6 ms from the
-start of a 10 ms ramp (startup_clk). The slow case with the 10 ms ramp misses
-20 ms by 0.2 ms and stands in signoff/pending.
+start of a 10 ms ramp (startup_clk), so that the slow case with the 10 ms
+ramp missed 20 ms by 0.2 ms.
+
+With the loop's zero and the start-up bypass of section 3.5 it settles in
+11.0, 14.9 and 12.2 ms, and 16.7, 19.1 and 15.6 ms with the 10 ms ramp
+(startup bench of the clock mode's configuration, records/clock_benches.txt),
+which meets the row at every corner. The slow corner keeps the least room:
+there VDDL sits at 1.441 V, 0.18 V under VDD, where the pass device leaves
+saturation and its gain falls, so the loop crosses over near 50 Hz and
+settles slowest.
 
 7.4 Simulation time
 -------------------
@@ -570,6 +616,12 @@ clocked millisecond costs about 35 CPU-seconds with eight runs side by
 side, so the clock mode's configuration, with its 30 clocked offset samples
 of 22 ms, needs about 15 CPU-hours and runs outside CI.
 
+Each ngspice run also spends about 107 CPU-seconds before its first time
+point, 80 of them expanding the subcircuits and parameters of about 2100
+kit devices and 27 parsing the kit's 360 000 lines (rusage of a 3 ms clocked
+run of the ac bench at fast, whose analysis took 106 seconds). That is about
+an eighth of a clocked offset sample.
+
 7.5 Loop margin at fast
 -----------------------
 
@@ -580,11 +632,15 @@ rail, so the loop gain rises with it: the loop crosses over at 151.6 Hz with
 43.1 degrees of margin at fast, against 126.9 Hz and 54.5 degrees at tt and
 69.6 Hz and 67.4 degrees at slow (loop bench of the clock mode, tones of
 1 mV injected in series between the OTA output and the pass gate). The row
-asks for 45 degrees. The plan's own lever, a series resistor that adds a
-zero beside the pass-gate capacitor, needs about 13 MOhm for a zero near
-300 Hz with 40 pF, and was not tried, and a smaller OTA tail would slow the
-power-up that already sits near its limit. The miss stands in
-signoff/pending.
+asks for 45 degrees. A smaller OTA tail would have slowed the power-up that
+already sat near its limit. The plan's own lever, a series resistor that
+adds a zero beside the pass-gate capacitor, needs less than the 13 MOhm
+first estimated for a zero near 300 Hz: 6.6 MOhm, a zero near 600 Hz, gives
+back enough (section 3.5). With it the clock mode reads 65.6, 82.2 and 54.8
+degrees at tt, slow and fast, crossing over at 130, 60 and 152 Hz (loop
+bench of the clock mode, records/clock_benches.txt). At slow the loop
+crossed over just under the bench's lowest tone of 50 Hz, and the bench
+refused the run, so it now adds a 25 Hz tone over a 40 ms window.
 
 7.6 Noise on held levels
 ------------------------

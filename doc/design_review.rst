@@ -65,7 +65,9 @@ The table below holds one row for each finding.
      - The OTA runs from a 2 nA tail with no degeneration (gm about 21 nS),
        which with 40 pF at the pass gate crosses over at 122 to 140 Hz with
        55 to 61 degrees of margin at the three corners (50 degrees at the
-       worst crossing) on the extracted FDDTA.
+       worst crossing) on the extracted FDDTA. A 6.6 MOhm PMOS string in
+       series with the 40 pF, shorted during power-up, adds a zero near
+       600 Hz: 68 to 72 degrees in the resistor mode.
      - loop at every corner; startup.settle_ms
    * - 5
      - At the fast corner the OTA's output ceiling can sit below the pass
@@ -236,8 +238,9 @@ The table below holds one row for each finding.
      - In clock mode Gm does not follow Iref, so a reference step shows no
        loop dynamics, and an ac run on a held rail is not the IP's circuit.
      - wrong loop and cutoff figures in clock mode
-     - The loop's margin comes from five tones injected in series between
-       the OTA output and the pass gate with the clock running, the cutoff
+     - The loop's margin comes from six tones (25 to 300 Hz) injected in
+       series between the OTA output and the pass gate with the clock
+       running, the cutoff
        and DC gain from five tones through the clocked filter, and only
        .noise runs on held levels, which its output says.
      - loop_clk, ac_clk and noise_clk benches (records/clock_benches.txt)

@@ -78,14 +78,30 @@ def main(argv=None):
     parser.add_argument("--cases", help="cases to run, with commas between them (default: all)")
     parser.add_argument("--corners", default="tt,slow,fast", help="corners, with commas between them")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, shared by the cases")
+    parser.add_argument("--benches", help="run only these of each case's benches, with commas between them")
+    parser.add_argument("--append", action="store_true",
+                        help="add this run's block to the record instead of writing it anew")
     args = parser.parse_args(argv)
     chosen = [case for case in CASES if not args.cases or case[0] in args.cases.split(",")]
+    if args.cases:
+        unknown = set(args.cases.split(",")) - {case[0] for case in CASES}
+        if unknown:
+            parser.error(f"no such case: {', '.join(sorted(unknown))}")
+    if args.benches:
+        keep = args.benches.split(",")
+        chosen = [(name, about, [bench for bench in benches if bench in keep], at, event_ms)
+                  for name, about, benches, at, event_ms in chosen]
+        empty = [case[0] for case in chosen if not case[2]]
+        if empty:
+            parser.error(f"--benches leaves no bench in {', '.join(empty)}")
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [
+    header = [
         "#---------------------------------------------------------------------",
         "# clock_cases.txt  Clock-mode limit and mode-change cases",
         "#---------------------------------------------------------------------",
+    ]
+    lines = [
         "command    python3 scripts/clock_cases.py" + "".join(f" {word}" for word in (argv or sys.argv[1:])),
         f"date       {started}",
         f"tree       {tree_state()}",
@@ -136,8 +152,13 @@ def main(argv=None):
         lines.append("")
     lines.append(f"{len(chosen)} cases, {failed} misses or failures")
     os.makedirs(os.path.join(ROOT, "records"), exist_ok=True)
-    with open(os.path.join(ROOT, RECORD), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    path = os.path.join(ROOT, RECORD)
+    if args.append and os.path.exists(path):
+        with open(path, "a") as handle:
+            handle.write("\n" + "\n".join(lines) + "\n")
+    else:
+        with open(path, "w") as handle:
+            handle.write("\n".join(header + lines) + "\n")
     print(f"{RECORD}: {len(chosen)} cases, {failed} misses or failures")
     return 1 if failed else 0
 

@@ -71,7 +71,7 @@ xg2   rn rn vddl vss  fddta_inv
 *----------------------------------------------------------------
 * Error amplifier and pass device
 *----------------------------------------------------------------
-xota  rp rn ota tail vdd vss  ota5t
+xota  rp rn ota tail zoff vdd vss  ota5t
 * 0.84/12 leaves the fast gate 0.27 V under the OTA ceiling and keeps
 * the slow gate above 0.18 V at 300 nA
 xpass vddl pg vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=12  ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -100,6 +100,12 @@ xcr13 vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xsen  snode vddl vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20  ad=0.12 as=0.12 pd=1.4 ps=1.4
 * switch sized to pass the 80 nA of sdn with little VGS
 xsw   pg    snode sdn vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* zoff, low while the branch runs, shorts the OTA's zero resistor.
+* 1/20 holds the current through both devices to at most 66 nA at tt and
+* 230 nA at fast while snode crosses over, once at power-up; snode sits at
+* a rail otherwise.
+xzip  zoff  snode vdd vdd  sky130_fd_pr__pfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzin  zoff  snode vss vss  sky130_fd_pr__nfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *----------------------------------------------------------------
 * Common-mode level
@@ -148,5 +154,6 @@ cw12 gtop  vss 20f
 cw13 gbot  vss 20f
 cw14 rtopc vss 3f
 cw15 rbotc vss 3f
+cw16 zoff  vss 3f
 
 .ends

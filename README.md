@@ -32,7 +32,7 @@ their schematics.
             |   +--2 nA tail--> ota5t <------------------------------+      |
             |   +--80 nA------> start-up --+    |                           |
             |                              v    v                           |
-  VDD ----->|                           pass PMOS gate (40 pF)              |
+  VDD ----->|                   pass PMOS gate (40 pF + 6.6 MOhm zero)      |
             |                              |                                |
             |                    VDDL <----+---- Crail 20 pF                |
             |                      +---- 24 x unit inverter ----> VCM       |
@@ -88,9 +88,9 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | Samples unlatched | every one | | 30 of 30 | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.641 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 55.5 | 54.7 | 60.9 | loop |
-| Power-up settling (ms) | at most 20 | 9.6 | 10.8 | 7.4 | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.8 | 18.9 | 15.7 | startup |
+| Tuning loop phase margin (deg) | at least 45 | 67.9 (1) | 71.6 (1) | 69.2 (1) | loop |
+| Power-up settling (ms) | at most 20 | 8.0 (1) | 7.0 (1) | 6.9 (1) | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.8 (1) | 15.7 (1) | 13.2 (1) | startup |
 | Model cutoff error (%) | within 5 | -0.26 | +0.03 | -0.17 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
@@ -99,11 +99,21 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
 | VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
-Figures in bold miss their row. Power-up counts as settled once VDDL and
+Figures in bold miss their row. (1) The error OTA's capacitor has since
+gained a series resistor, which puts a zero in the tuning loop, and a switch
+that shorts it during power-up (design notes, section 3.5); these figures
+come from the `signoff sim` calls of the loop, startup and ota5t_block
+benches recorded in records/loop_zero.txt, on the netlists as committed. Before, the loop read
+55.5, 54.7 and 60.9 degrees and power-up 9.6, 10.8 and 7.4 ms (16.8, 18.9
+and 15.7 ms with a 10 ms ramp). The other rows come from the run named
+above, before the change, which leaves the operating point as it was: VDDL
+and the OTA's offset over its 30 slow samples read the same to the digits
+printed. Power-up counts as settled once VDDL and
 the replica balance stay within 1 mV of their final values, timed from the
 start of the supply ramp. The offset's 30 samples are drawn anew whenever
 devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
-path, and the divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
+path; the zero's fifteen devices draw them anew again, and the 1.86 mV
+above is from the samples before them. The divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
 rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
@@ -128,11 +138,15 @@ at 4.096 kHz and 50 % duty from the supply ramp on. The clock mode's
 configuration (sweeps/spar_ladder_clk.toml) was not run whole, since it
 needs about 15 CPU-hours; every figure comes from one `signoff sim` call of
 its bench at the corner shown, recorded with its command in
-records/clock_benches.txt, on the FDDTA extracted from its layout. A linear
+records/clock_benches.txt, on the FDDTA extracted from its layout. The loop
+and power-up rows were run again after the loop gained its zero (design
+notes, section 3.5); the others are from the tree before it, which the zero
+does not move at its operating point. A linear
 analysis cannot run with the clock switching, so the cutoff, the DC gain and
 the stopband come from five tones (50, 200, 250, 300 and 2000 Hz) through
 the clocked filter, the DC gain being the gain at 50 Hz, and the loop's
-margin from five tones injected between the OTA output and the pass gate.
+margin from six tones (25 to 300 Hz) injected between the OTA output and
+the pass gate.
 The noise is an estimate from .noise on the levels of a clocked run, with
 the clock stopped and the rail and the held Vr put back by bench sources,
 which leaves out the rail's and the switched capacitors' own noise.
@@ -149,26 +163,27 @@ which leaves out the rail's and the switched capacitors' own noise.
 | Samples unlatched | every one | | not run | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.477 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.55 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 54.5 | 67.4 | **43.1** | loop |
-| Power-up settling (ms) | at most 20 | 13.1 | 13.6 | 14.5 | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 18.0 | **20.2** | 18.6 | startup |
+| Tuning loop phase margin (deg) | at least 45 | 65.6 | 82.2 | 54.8 | loop |
+| Power-up settling (ms) | at most 20 | 11.0 | 14.9 | 12.2 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 19.1 | 15.6 | startup |
 | Model cutoff error (%) | within 5 | -0.34 | not run | not run | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.8 | | | model |
 | Held Vr (mV) | | 28.76 | 25.60 | 32.57 | startup |
 | VDDL (V) | | 1.347 | 1.441 | 1.205 | startup |
 | VCM (V) | | 0.469 | 0.521 | 0.410 | startup |
 
-Figures in bold miss their row, and both stand in signoff/pending with the
-rows not run. (2) The noise bench ran twice and its .noise analysis did
+The rows not run stand in signoff/pending. (2) The noise bench ran twice and its .noise analysis did
 not converge on the held levels (design notes 7.6). The figure given is the
 model bench's own .noise of the filter in clock mode, with the clock
 stopped low and the held Vr of its clocked tuning run put back, from which
 it takes the dynamic range. The cutoff moves by 1.7 % over the three corners, where the
 resistor mode's moves by 58 %, because Cs and the ladder's capacitors are
 the same MIM: the held Vr follows 1/Cs (25.6 mV at slow, 32.6 mV at fast)
-and Gm with it. At fast the loop crosses over at 152 Hz with 43.1 degrees of
-margin, against 122 Hz and 61 degrees in the resistor mode, because the
-larger Vr there raises the replica's gain in the loop. The clock path's
+and Gm with it. At fast the larger Vr raises the replica's gain in the
+loop, which crosses over at 152 Hz with 54.8 degrees of margin (43.1 before
+the zero); at slow VDDL sits 0.18 V under VDD, the pass device's gain falls
+and the loop crosses over at 60 Hz, which makes the slow power-up the
+longest. The clock path's
 blocks are judged in CI (section 11.1 of the datasheet): the held Vr is
 within 0.16 % of Is/(fclk·Cs) and moves under 0.01 % over 40 to 60 % duty.
 
