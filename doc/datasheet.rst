@@ -577,6 +577,14 @@ clocked filter.
      - 11.0, 16.7
      - 14.9, 19.1
      - 12.2, 15.6
+   * - Output offset sigma, 30 samples (mV)
+     -
+     - 1.92
+     -
+   * - Samples unlatched
+     -
+     - 30 of 30
+     - 
    * - VDDL (V)
      - 1.347
      - 1.441
@@ -593,8 +601,10 @@ copies are off there. The divider's 10.5 nA runs in both modes, and the
 phase generator adds about 4 nW. The loop's margin and the power-up come
 from runs made after the loop gained its zero (design notes, section 3.5),
 which took the margin at fast from 43.1 to 54.8 degrees and the slow
-power-up with a 10 ms ramp from 20.2 to 19.1 ms; the other figures are from
-the tree before it. The clock mode's runs at the crossings and its cutoff
+power-up with a 10 ms ramp from 20.2 to 19.1 ms, and so do the offset and
+latch figures (30 fixed-seed samples at slow, 0 C and 1.62 V, each level a
+mean over eight clock periods); the other figures are from the tree before
+it. The clock mode's runs at the crossings and its cutoff
 over mismatch were not run for their CPU time and stand in signoff/pending.
 
 11.3 Clock and mode events

@@ -653,6 +653,14 @@ With the rail held too, as the plan has it, the operating point came out at
 1.3459 V, but the operating point that .noise computes for itself did not
 converge, so neither run gave a figure (noise bench of
 sweeps/spar_ladder_clk.toml at tt, twice). With the clock stopped the SC
-nodes have no DC path but Is. The bench now holds them as well, at their
-clocked levels; that version has not been run yet, and the clock mode's
-noise stands in signoff/pending.
+nodes have no DC path but Is. Holding them as well, at their clocked
+levels, did not help either: the operating point of the analysis itself
+again ran out of iterations after gmin stepping (third run). The same
+operating point and .noise, started on those levels in a fresh ngspice run
+with no transient before them, converged at once, so the clocked run left
+ngspice's state in a form its solver could not restart from. The bench now
+keeps the levels as variables and resets the circuit before it closes the
+hold path: 30.3 uVrms from 1 to 250 Hz at tt (noise bench of the clock
+mode's configuration, records/clock_benches.txt), against 30.2 from the
+model bench's own .noise on held levels. Both leave out the rail's and the
+switched capacitors' own noise.

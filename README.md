@@ -138,10 +138,10 @@ at 4.096 kHz and 50 % duty from the supply ramp on. The clock mode's
 configuration (sweeps/spar_ladder_clk.toml) was not run whole, since it
 needs about 15 CPU-hours; every figure comes from one `signoff sim` call of
 its bench at the corner shown, recorded with its command in
-records/clock_benches.txt, on the FDDTA extracted from its layout. The loop
-and power-up rows were run again after the loop gained its zero (design
-notes, section 3.5); the others are from the tree before it, which the zero
-does not move at its operating point. A linear
+records/clock_benches.txt, on the FDDTA extracted from its layout. The loop,
+power-up, offset and noise rows ran after the loop gained its zero (design notes,
+section 3.5); the others are from the tree before it, whose operating point
+the zero does not move. A linear
 analysis cannot run with the clock switching, so the cutoff, the DC gain and
 the stopband come from five tones (50, 200, 250, 300 and 2000 Hz) through
 the clocked filter, the DC gain being the gain at 50 Hz, and the loop's
@@ -158,9 +158,9 @@ which leaves out the rail's and the switched capacitors' own noise.
 | Gain at 50 Hz, as DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.09 | -0.09 | ac |
 | Attenuation at 2 kHz (dB) | at least 40 | 53.9 | 53.6 | 54.1 | ac |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.47 | 0.39 | 0.46 | thd |
-| Input noise, 1 to 250 Hz, held levels (uVrms) | at most 60 | 30.2 (2) | | | model |
-| Output offset sigma (mV) | at most 6 | | not run | | offset |
-| Samples unlatched | every one | | not run | | offset |
+| Input noise, 1 to 250 Hz, held levels (uVrms) | at most 60 | 30.3 (2) | | | noise |
+| Output offset sigma (mV) | at most 6 | | 1.92 (30 samples) | | offset |
+| Samples unlatched | every one | | 30 of 30 | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.477 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.55 | | | step |
 | Tuning loop phase margin (deg) | at least 45 | 65.6 | 82.2 | 54.8 | loop |
@@ -172,11 +172,11 @@ which leaves out the rail's and the switched capacitors' own noise.
 | VDDL (V) | | 1.347 | 1.441 | 1.205 | startup |
 | VCM (V) | | 0.469 | 0.521 | 0.410 | startup |
 
-The rows not run stand in signoff/pending. (2) The noise bench ran twice and its .noise analysis did
-not converge on the held levels (design notes 7.6). The figure given is the
-model bench's own .noise of the filter in clock mode, with the clock
-stopped low and the held Vr of its clocked tuning run put back, from which
-it takes the dynamic range. The cutoff moves by 1.7 % over the three corners, where the
+The rows not run stand in signoff/pending. (2) An estimate: .noise on the
+levels that a 14 ms clocked run settled to (VDDL, the held Vr and the SC
+nodes), put back by bench sources with the clock stopped low. Its first
+three runs did not converge (design notes 7.6); the model bench's own
+.noise on held levels read 30.2 uVrms. The cutoff moves by 1.7 % over the three corners, where the
 resistor mode's moves by 58 %, because Cs and the ladder's capacitors are
 the same MIM: the held Vr follows 1/Cs (25.6 mV at slow, 32.6 mV at fast)
 and Gm with it. At fast the larger Vr raises the replica's gain in the
@@ -241,7 +241,7 @@ the command that made it:
 | `make model-thd` | model_thd.txt | THD of the model filter from 50 to 400 mVpp at each corner, with the transistors at 100 and 200 mVpp |
 | `make signoff-clock` | signoff_clk.txt | the clock mode's whole configuration |
 | `make clock-benches` | clock_benches.txt | the clock mode's ac, thd, loop, startup and model benches at tt, slow and fast, step, power and noise at tt |
-| `make clock-cases` | clock_cases.txt | clock-mode limit and mode-change cases: duty, clock frequency, late clock, clock gap, MODE both ways, slow ramp |
+| `make clock-cases` | clock_cases.txt | clock-mode limit and mode-change cases: duty, clock frequency, late clock, clock gap, MODE both ways, slow ramp; `python3 scripts/clock_cases.py` with --cases, --corners and --benches runs a part, and --append adds its block to the record |
 | `make crossings-clock` | crossings_clk.txt | the clock mode's filter benches at the crossings |
 | `make mismatch-fc-clock` | mismatch_fc_clock.txt | the clock mode's cutoff over 30 samples at tt |
 
