@@ -347,7 +347,8 @@ figures go to the datasheet.
 The loop's phase at its crossover is spent in three places (loop bench at
 fast, with the tuning resistor lengthened so that Vr is the clock mode's
 33 mV): the OTA's capacitor takes 90 degrees, the replica outputs, loaded
-by the OTA's 1600 um2 input gates, 25 degrees, and the OTA's mirror 16.
+by the OTA's 1600 um2 input gates, 25 degrees, and the rest of the OTA
+(its mirror's pole) 16.
 That left 47 degrees, and 43.1 in clock mode (section 7.5). The OTA's
 capacitor now returns to vdd through a string of twelve 0.55/20 PMOS units
 in triode, 6.6 MOhm at tt (8.7 at slow, 5.6 at fast), which puts a zero
@@ -358,11 +359,12 @@ clock mode at fast from 47.4 to 58.4 degrees (records/loop_zero.txt).
 
 Two first cuts failed:
 
-- An NMOS string between the OTA output and the capacitor, gates on vdd,
-  put 40 junctions on the pass gate, and ngspice's gmin across each (1.2 pA
-  a unit at 0.6 V) took the OTA's gain from 76 to 54 dB and moved its
-  offset to +0.2 to +1.6 mV, out of the ota_offset row at slow
-  (ota5t_block at each corner). On the vdd side of the capacitor the
+- Twenty NMOS units between the OTA output and the capacitor, gates on
+  vdd, put 40 junctions in the pass gate's DC path, and ngspice's gmin
+  across each (1.2 pA a unit at 0.6 V) took the OTA's gain from 76 to
+  54 dB and moved its offset to between +0.2 and +2.3 mV over the corners,
+  up to 1.21 mV at slow, outside the ota_offset row (ota5t_block at each
+  corner, records/loop_zero.txt). On the vdd side of the capacitor the
   string's drains and wells sit at vdd, and no DC current reaches the
   OTA's output: the gain and the offset figures came back unchanged.
   0.42/20 NMOS units have no valid model at slow (Pclm below zero).
@@ -375,8 +377,8 @@ Two first cuts failed:
   the string while the branch runs, driven by an inverter on the branch's
   sense node. Power-up settles in 8.0, 7.0 and 6.9 ms, and 13.8, 15.7 and
   13.2 ms with a 10 ms ramp, faster than before the zero (9.6, 10.8 and
-  7.4 ms, 16.8, 18.9 and 15.7 ms), since the loop's settling is better
-  damped.
+  7.4 ms, 16.8, 18.9 and 15.7 ms); the better-damped loop is the likely
+  reason, which was not run apart.
 
 4. Cutoff over the corners
 ==========================
