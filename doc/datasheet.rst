@@ -108,8 +108,9 @@ run.
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 C), slow (ss, resistor and capacitor high, 1.62 V, 0 C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 C). All figures come from
-one ``signoff run signoff/spar_ladder.toml`` on the extracted FDDTA. Figures
-in bold miss their row.
+one ``signoff run signoff/spar_ladder.toml`` on the extracted FDDTA, the run
+of ``.ci/run`` on a fresh clone of the commit that gave the tuning loop its
+zero (design notes, section 3.5). Figures in bold miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +141,8 @@ in bold miss their row.
      - ac
    * - THD, 50 Hz, 100 mVpp (%)
      - at most 1
-     - 0.48
-     - 0.69
+     - 0.46
+     - 0.66
      - 0.27
      - thd
    * - Input noise, 1 to 250 Hz (uVrms)
@@ -153,7 +154,7 @@ in bold miss their row.
    * - Output offset sigma, 30 samples (mV)
      - at most 6
      -
-     - 1.86
+     - 1.90
      -
      - offset
    * - Samples starting unlatched
@@ -174,30 +175,28 @@ in bold miss their row.
      -
      -
      - step
-   * - Tuning loop phase margin (deg) (1)
+   * - Tuning loop phase margin (deg)
      - at least 45
      - 67.9
      - 71.6
      - 69.2
      - loop
-   * - Power-up settling (ms) (1)
+   * - Power-up settling (ms)
      - at most 20
      - 8.0
      - 7.0
      - 6.9
      - startup
-   * - Power-up settling, 10 ms ramp (ms) (1)
+   * - Power-up settling, 10 ms ramp (ms)
      - at most 20
      - 13.8
      - 15.7
      - 13.2
      - startup
 
-(1) From the ``signoff sim`` calls of records/loop_zero.txt, after the error
-OTA's capacitor gained its series resistor and start-up bypass (design
-notes, section 3.5); the run named above read 55.5, 54.7 and 60.9 degrees
-and 9.6, 10.8 and 7.4 ms (16.8, 18.9 and 15.7 ms with the 10 ms ramp)
-before it. The zero leaves the operating point as it was.
+Before the zero the loop read 55.5, 54.7 and 60.9 degrees, power-up 9.6,
+10.8 and 7.4 ms (16.8, 18.9 and 15.7 ms with the 10 ms ramp) and THD 0.48,
+0.69 and 0.27 %.
 
 The response, the input noise density and the step response at typical
 are drawn below (make plots).
@@ -394,8 +393,8 @@ the outputs at the loads' trip point, and the port capacitances cin and
 cout. The model bench fits it at each corner from the FDDTA block at the
 rail that the tuning loop sets there, then runs the ladder once with model
 FDDTAs and once with the transistors. The fitted parameters and the cutoffs
-below come from the model bench (``signoff sim signoff/spar_ladder.toml
-model``, FDDTA extracted).
+below come from the model bench of the sign-off run named in section 4
+(FDDTA extracted).
 
 .. list-table::
    :header-rows: 1
@@ -405,20 +404,20 @@ model``, FDDTA extracted).
      - slow
      - fast
    * - Gm (nS)
-     - 33.09
-     - 29.80
-     - 37.61
+     - 33.12
+     - 29.75
+     - 37.62
    * - Vs (mV)
-     - 162.1
-     - 151.5
+     - 162.2
+     - 151.3
      - 185.0
    * - go (nS)
      - 0.182
      - 0.169
      - 0.203
    * - gcm (nS)
-     - 66.4
-     - 59.8
+     - 66.5
+     - 59.7
      - 75.5
    * - cin (fF)
      - 492
@@ -429,20 +428,20 @@ model``, FDDTA extracted).
      - 831
      - 812
    * - Cutoff, model (Hz)
-     - 239.40
-     - 193.33
-     - 305.04
+     - 239.65
+     - 192.97
+     - 305.11
    * - Cutoff, transistors (Hz)
-     - 240.04
-     - 193.26
-     - 305.57
+     - 240.05
+     - 193.27
+     - 305.59
    * - Cutoff error (%)
-     - -0.26
-     - +0.03
-     - -0.17
+     - -0.16
+     - -0.16
+     - -0.15
 
 The fitted offset is zero because the block run has no mismatch. At tt the
-model filter reaches 1 % THD at 141.6 mVpp, which over the transistors'
+model filter reaches 1 % THD at 141.7 mVpp, which over the transistors'
 31.1 uVrms of input noise gives a dynamic range of 64.1 dB (stretch row,
 at least 60 dB). Against amplitude the model reads 6 to 11 % above the
 transistors at 100 and 200 mVpp, as the plot below shows (make model-thd,

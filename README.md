@@ -70,7 +70,8 @@ The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
 one `signoff run signoff/spar_ladder.toml` on the committed netlists (the
-run of `.ci/run` before this landing), with
+run of `.ci/run` on a fresh clone of the commit that gave the tuning loop
+its zero, design notes section 3.5), with
 the FDDTA extracted from its layout and the other blocks as schematics; the
 last column names the bench within that run. The model rows compare the
 Verilog-A FDDTA (model/fddta.va), fitted at each corner, with the same
@@ -82,16 +83,16 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.10 | -0.09 | ac |
 | DC gain, source 10 mV off VCM (dB) | -1.5 to +0.5 | -0.26 to +0.21 | -0.26 to +0.21 | -0.26 to +0.18 | ac |
 | Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.2 | 48.9 | ac |
-| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.48 | 0.69 | 0.27 | thd |
+| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.46 | 0.66 | 0.27 | thd |
 | Input noise, 1 to 250 Hz (uVrms) | at most 60 | 31.1 | | | noise |
-| Output offset sigma (mV) | at most 6 | | 1.86 (30 samples) | | offset |
+| Output offset sigma (mV) | at most 6 | | 1.90 (30 samples) | | offset |
 | Samples unlatched | every one | | 30 of 30 | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.641 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 67.9 (1) | 71.6 (1) | 69.2 (1) | loop |
-| Power-up settling (ms) | at most 20 | 8.0 (1) | 7.0 (1) | 6.9 (1) | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.8 (1) | 15.7 (1) | 13.2 (1) | startup |
-| Model cutoff error (%) | within 5 | -0.26 | +0.03 | -0.17 | model |
+| Tuning loop phase margin (deg) | at least 45 | 67.9 | 71.6 | 69.2 | loop |
+| Power-up settling (ms) | at most 20 | 8.0 | 7.0 | 6.9 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.8 | 15.7 | 13.2 | startup |
+| Model cutoff error (%) | within 5 | -0.16 | -0.16 | -0.15 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
 | FDDTA c3/c1 (1/V2) | at most 10 | 6.30 | 6.54 | 5.40 | fddta_block |
@@ -99,21 +100,15 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
 | VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
-Figures in bold miss their row. (1) The error OTA's capacitor has since
-gained a series resistor, which puts a zero in the tuning loop, and a switch
-that shorts it during power-up (design notes, section 3.5); these figures
-come from the `signoff sim` calls of the loop, startup and ota5t_block
-benches recorded in records/loop_zero.txt, on the netlists as committed. Before, the loop read
-55.5, 54.7 and 60.9 degrees and power-up 9.6, 10.8 and 7.4 ms (16.8, 18.9
-and 15.7 ms with a 10 ms ramp). The other rows come from the run named
-above, before the change, which leaves the operating point as it was: VDDL
-and the OTA's offset over its 30 slow samples read the same to the digits
-printed. Power-up counts as settled once VDDL and
+Figures in bold miss their row. Before the loop's zero the previous run
+read 55.5, 54.7 and 60.9 degrees of margin, power-up in 9.6, 10.8 and
+7.4 ms (16.8, 18.9 and 15.7 ms with a 10 ms ramp), THD 0.48, 0.69 and
+0.27 % and model cutoff errors of -0.26, +0.03 and -0.17 %; VDDL, VCM and
+the error OTA's figures did not move (records/loop_zero.txt). Power-up counts as settled once VDDL and
 the replica balance stay within 1 mV of their final values, timed from the
 start of the supply ramp. The offset's 30 samples are drawn anew whenever
 devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
-path; the zero's fifteen devices draw them anew again, and the 1.86 mV
-above is from the samples before them. The divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
+path and to 1.90 mV with the zero's fifteen devices. The divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
 rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
