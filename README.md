@@ -135,8 +135,9 @@ needs about 15 CPU-hours; every figure comes from one `signoff sim` call of
 its bench at the corner shown, recorded with its command in
 records/clock_benches.txt, on the FDDTA extracted from its layout. The loop,
 power-up, offset and noise rows ran after the loop gained its zero (design notes,
-section 3.5); the others are from the tree before it, whose operating point
-the zero does not move. A linear
+section 3.5); the others are from the tree before it, and at tt the clock
+mode's `make typical` in the CI run named in section 3.1 read the same
+cutoff, power and step again (251.4 Hz, 0.477 uW, 8.55 %). A linear
 analysis cannot run with the clock switching, so the cutoff, the DC gain and
 the stopband come from five tones (50, 200, 250, 300 and 2000 Hz) through
 the clocked filter, the DC gain being the gain at 50 Hz, and the loop's
@@ -195,10 +196,10 @@ power) runs in both modes and prints its figures with:
     make typical
 
 It builds the layout and the Python environment first, then runs the
-resistor mode's three benches in about 7 minutes and the clock mode's three
-clocked benches side by side in about 20 minutes on 8 cores (the last run of
-`.ci/run`, which runs it after `make test`; the whole of that run took 98
-minutes). `make typical-resistor`
+resistor mode's three benches and the clock mode's three clocked benches
+side by side, about 19 minutes in all on 8 cores (the last run of `.ci/run`
+on a fresh clone, which runs it after `make test`; the whole of that run
+took 82 minutes). `make typical-resistor`
 and `make typical-clock` run one mode each.
 
 The test command runs the unit tests of the scripts and `signoff run`, whole,
@@ -206,12 +207,15 @@ on each configuration in signoff/:
 
     make test
 
-In the last run of `.ci/run` it took about 75 minutes on 8 cores, most of
-it in the resistor mode's 30 offset samples, while up to eleven clocked runs
-shared the machine; the whole `.ci/run` took about 21 minutes before the
-clock path was added. The clock path is judged there block by block. The clock mode's own configuration,
+In the last run of `.ci/run` it took about 63 minutes on 8 cores, most of
+it in the resistor mode's 30 offset samples, while up to five other clocked
+runs shared the machine; the whole `.ci/run` took about 21 minutes before
+the clock path was added, and each ngspice run spends about 107 CPU-seconds
+expanding and parsing the netlist before its first time point (design notes,
+section 7.4). The clock path is judged there block by block. The clock mode's own configuration,
 sweeps/spar_ladder_clk.toml, runs every locked row on the clocked filter,
-which needs about 15 CPU-hours, so it is run by `make signoff-clock`
+which needs about 15 CPU-hours (about two hours with the 8 cores to
+itself), so it is run by `make signoff-clock`
 outside CI, and `make clock-benches` runs its main benches without the 30
 offset samples.
 
