@@ -134,7 +134,7 @@ configuration (sweeps/spar_ladder_clk.toml) was not run whole, since it
 needs about 15 CPU-hours; every figure comes from one `signoff sim` call of
 its bench at the corner shown, recorded with its command in
 records/clock_benches.txt, on the FDDTA extracted from its layout. The loop,
-power-up, offset and noise rows ran after the loop gained its zero (design notes,
+power-up, offset and noise rows and the model at slow and fast ran after the loop gained its zero (design notes,
 section 3.5); the others are from the tree before it, and at tt the clock
 mode's `make typical` in the CI run named in section 3.1 read the same
 cutoff, power and step again (251.4 Hz, 0.477 uW, 8.55 %). A linear
@@ -162,7 +162,7 @@ which leaves out the rail's and the switched capacitors' own noise.
 | Tuning loop phase margin (deg) | at least 45 | 65.6 | 82.2 | 54.8 | loop |
 | Power-up settling (ms) | at most 20 | 11.0 | 14.9 | 12.2 | startup |
 | Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 19.1 | 15.6 | startup |
-| Model cutoff error (%) | within 5 | -0.34 | not run | not run | model |
+| Model cutoff error (%) | within 5 | -0.34 | -0.08 | -0.18 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.8 | | | model |
 | Held Vr (mV) | | 28.76 | 25.60 | 32.57 | startup |
 | VDDL (V) | | 1.347 | 1.441 | 1.205 | startup |
