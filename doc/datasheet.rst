@@ -610,9 +610,9 @@ over mismatch were not run for their CPU time and stand in signoff/pending.
 --------------------------
 
 The cases below ran at tt from a 100 us supply ramp (make clock-cases with
-its --cases and --corners options, records/clock_cases.txt), on the tree
-before the loop gained its zero (design notes, section 3.5), and were not
-run again with it. Settling is
+its --cases and --corners options, records/clock_cases.txt), first on the
+tree before the loop gained its zero (design notes, section 3.5) and again
+with it. Settling is
 judged as in the startup bench, VDDL and the replica balance within 1 mV of
 their final values on one-period running means, and is given after the
 last event.
@@ -621,13 +621,17 @@ last event.
    :header-rows: 1
 
    * - Case
-     - Settled after the last event (ms)
+     - Settled after the last event (ms), before the zero
+     - With the zero
    * - No clock at power-up, the clock starts at 10 ms
      - 19.3
+     - 17.1
    * - The clock stops at 15 ms for 5 ms
      - 11.3
+     - 8.5
    * - MODE falls at 15 ms and rises at 35 ms
      - 8.0
+     - 7.1
 
 Without a clock the SC nodes run to the ends of the Is copies' range, so
 the first samples after the clock starts hold a Vr far too large, and the
