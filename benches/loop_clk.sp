@@ -35,8 +35,9 @@ xmode mode lvl  mode_level
 *----------------------------------------------------------------
 * The filter as at the top level, with the OTA output and the pass
 * gate brought out apart and the injection in series between them.
-* The OTA output carries the 40 pF pass-gate capacitor, far below the
-* pass gate's own impedance, so the injection sees the loop unloaded.
+* The OTA output carries the 40 pF pass-gate capacitor behind its 6.6 MOhm
+* zero resistor, far below the pass gate's own impedance at the tones, so
+* the injection sees the loop unloaded.
 xtune    vddl vcm ota pg iref clk mode vdd 0  tune_open
 xladder  inp inn outp outn vddl 0          ladder
 cwl      vddl 0     50f
