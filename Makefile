@@ -2,7 +2,7 @@
 # Makefile  Simulation targets of spar-ladder
 #---------------------------------------------------------------------
 CONFIG     := signoff/spar_ladder.toml
-CLK_CONFIG := sweeps/spar_ladder_clk.toml
+CLK_CONFIG := signoff/spar_ladder_clk.toml
 SIM        := signoff sim $(CONFIG)
 CLK_SIM    := signoff sim $(CLK_CONFIG)
 CORNERS := tt slow fast
@@ -10,21 +10,26 @@ PYTHON  := build/venv/bin/python
 
 .PHONY: typical typical-resistor typical-clock test fddta-corners noise-contributors startup-corners cutoff-attempts clean
 
-# main job at typical in both modes: response, step and power
+# main job at typical in both modes: response, step and power; the
+# clock mode's response and step on the held pair, with the clock path
+# alone, since its power comes from a clocked run (make tones-check)
 typical: typical-resistor typical-clock
 
 typical-resistor: layout venv
 	$(SIM) ac step power --corner tt -j 3
 
 typical-clock: layout venv
-	$(CLK_SIM) ac step power --corner tt -j 3
+	$(CLK_SIM) ac step clock_path --corner tt -j 3
 
-# unit tests of the scripts, then the whole sign-off on every configuration
+# unit tests of the scripts, then the whole sign-off on every
+# configuration, the clock mode's first for its long clocked runs
+CONFIGS := $(CLK_CONFIG) $(CONFIG) signoff/fddta.toml
+
 test: layout venv
 	$(PYTHON) -m unittest discover -s tests -v
-	@set -e; for c in signoff/*.toml; do \
-	    case $$c in *.limits.toml) continue;; esac; \
-	    echo "== signoff run $$c"; signoff run $$c; \
+	@set -e; for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; start=$$(date +%s); signoff run $$c; \
+	    echo "== $$c took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -86,37 +91,23 @@ crossings-clock: layout venv
 supply-ripple: layout
 	python3 scripts/supply_ripple.py
 
-# Clock mode's sign-off, every locked row on the clocked filter, outside CI
-# because of its CPU time (several CPU-hours with the 30 offset samples),
-# recorded in records/signoff_clk.txt
-SIGNOFF_CLK_LOG := build/signoff_clk.log
+# the clocked tones check at slow and fast, recorded in
+# records/tones_check.txt; CI runs it at tt
+TONES_SIM := $(CLK_SIM) power --corner slow,fast -j 4 --out build/tones_check
 
-signoff-clock: layout venv
-	@{ echo "# signoff_clk.txt  Clock mode's sign-off run (written by make signoff-clock)"; \
-	   echo "# command: signoff run $(CLK_CONFIG)"; \
+tones-check: layout venv
+	@{ echo "# tones_check.txt  Tones clocked against the held pair (written by make tones-check)"; \
+	   echo "# command: $(TONES_SIM)"; \
 	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff sweeps ':!signoff/pending' || echo ', with uncommitted edits')"; \
-	   signoff run $(CLK_CONFIG) > $(SIGNOFF_CLK_LOG) 2>&1; status=$$?; cat $(SIGNOFF_CLK_LOG); echo "# exit status $$status"; } > records/signoff_clk.txt
-	@tail -3 records/signoff_clk.txt
-
-# the clocked benches of the main rows without the offset samples, one
-# signoff sim call each, recorded in records/clock_benches.txt
-CLOCK_BENCH_RUNS := "ac thd loop startup model --corner tt,slow,fast" "step power noise --corner tt"
-
-clock-benches: layout venv
-	@{ echo "# clock_benches.txt  Clocked benches of the main rows (written by make clock-benches)"; \
-	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff sweeps ':!signoff/pending' || echo ', with uncommitted edits')"; \
-	   for run in $(CLOCK_BENCH_RUNS); do \
-	       echo "# command: $(CLK_SIM) $$run -j 8"; \
-	       $(CLK_SIM) $$run -j 8 2>&1; echo "# exit status $$?"; \
-	   done; } > records/clock_benches.txt
-	@tail -3 records/clock_benches.txt
+	   $(TONES_SIM) 2>&1; echo "# exit status $$?"; } > records/tones_check.txt
+	@tail -3 records/tones_check.txt
 
 # clock-mode limit and mode-change cases at tt, slow and fast, recorded
 # in records/clock_cases.txt
 clock-cases: layout venv
 	python3 scripts/clock_cases.py
 
-.PHONY: crossings crossings-clock supply-ripple clock-cases clock-benches signoff-clock
+.PHONY: crossings crossings-clock supply-ripple clock-cases tones-check
 
 # mismatch sweeps, 30 samples at signoff's default seed, recorded in records/
 # on 3 cores: startup about 17 minutes, vcm and fc about 5, thd about 24
@@ -134,8 +125,8 @@ mismatch: layout venv
 $(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout venv
 	$(MISMATCH) $(@:mismatch-%=%) --target $@
 
-# cutoff over 30 samples at tt in clock mode, about 10 CPU-hours (30 clocked
-# ac runs of about 21 CPU-minutes each)
+# cutoff over 30 samples at tt in clock mode, the clock path and the
+# held-pair filter of each sample
 mismatch-fc-clock: mismatch-fc_clock
 
 # Verilog-A FDDTA model

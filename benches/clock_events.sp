@@ -41,9 +41,9 @@ iref  0    iref 100n
 vin   vd   0    dc 0
 xsrc  vd   inp  inn  vcm  drive
 ven   en   0    pwl(0 {en0} {t_on} {en0} {t_on + 10n} 1 {t_off} 1 {t_off + 10n} 0 {t_back} 0 {t_back + 10n} 1)
-xclk  clk  en   clock  fclk={fclk} duty={duty}
+xclk  clk  en   vdd  clock  fclk={fclk} duty={duty}
 vlvl  lvl  0    pwl(0 1 {mode_off} 1 {mode_off + 10u} 0 {mode_on} 0 {mode_on + 10u} 1)
-xmode mode lvl  mode_level
+xmode mode lvl  vdd  mode_level
 
 *----------------------------------------------------------------
 * Device under test

@@ -70,12 +70,6 @@ def parser():
     tones.add_argument("--offset-start", type=spice_value)
     tones.add_argument("--offset-stop", type=spice_value)
 
-    loop = commands.add_parser("loop", help="crossover and phase margin of a loop run")
-    loop.add_argument("file")
-    loop.add_argument("--start", type=spice_value, required=True)
-    loop.add_argument("--stop", type=spice_value, required=True)
-    loop.add_argument("--tones", type=tone_list, required=True)
-
     settle = commands.add_parser("settle", help="settling time of clock-period means")
     settle.add_argument("file")
     settle.add_argument("--period", type=spice_value, required=True)
@@ -174,15 +168,6 @@ def dc_gain_db(plot, options):
     return decibels(gain)
 
 
-def loop_figures(options):
-    plot = load(options.file)
-    tones = np.array(options.tones)
-    loop_gain = -ratio(plot, "ota", "pg", tones, options.start, options.stop)
-    figures = {f"loop_gain_{tone_name(tone)}hz_db": decibels(abs(value)) for tone, value in zip(tones, loop_gain)}
-    figures["crossover_hz"], figures["phase_margin_deg"] = clocked.loop_margin(tones, loop_gain)
-    return figures
-
-
 def settle_figures(options):
     names = [name for name, _ in options.tolerance]
     if len(set(names)) != len(names):
@@ -212,7 +197,7 @@ def settle_figures(options):
 #---------------------------------------------------------------------
 # Main
 #---------------------------------------------------------------------
-COMMANDS = {"tones": tones_figures, "loop": loop_figures, "settle": settle_figures}
+COMMANDS = {"tones": tones_figures, "settle": settle_figures}
 
 
 def main():

@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from spar_measure import raw, response, thd
 from spar_measure.errors import MeasureError
+from ngspice_run import Runner, SimulationError, vector
+import held_pair
 
 #---------------------------------------------------------------------
 # Settings
@@ -35,79 +37,14 @@ TRANSISTOR_MVPP = (100, 200)
 JOBS            = 2
 
 # tuning loop settled when both levels move less than this over the
-# last two windows of the ramp run; in clock mode each window is eight
-# whole clock periods
+# last two windows of the ramp run
 SETTLED_V       = 1e-3
 TUNE_WINDOWS_S  = ((8e-3, 10e-3), (10e-3, 12e-3))
-CLOCK_PERIOD_S  = 1 / 4096
-CLOCK_TUNE_END  = 16e-3
-CLOCK_WINDOWS_S = ((CLOCK_TUNE_END - 16 * CLOCK_PERIOD_S, CLOCK_TUNE_END - 8 * CLOCK_PERIOD_S),
-                   (CLOCK_TUNE_END - 8 * CLOCK_PERIOD_S, CLOCK_TUNE_END))
 
 # run folder files that the decks include
 MODEL_CARD      = "fddta_model.spice"
 MODEL_LADDER    = "ladder_model.spice"
 MODEL_OSDI      = "fddta.osdi"
-
-# ngspice log lines that void a run
-FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                    r"unable to open|could not find a valid modelname|undefined parameter|"
-                    r"no such (command|vector)|unknown subckt|too (few|many) parameters", re.I)
-
-
-class SimulationError(Exception):
-    """An ngspice run or the model compile failed."""
-
-
-#---------------------------------------------------------------------
-# Simulation
-#---------------------------------------------------------------------
-class Runner:
-    def __init__(self, folder, header, netlist):
-        self.folder = Path(folder).resolve()
-        self.replace = {
-            "$SIGNOFF_HEADER": str(header),
-            "$SIGNOFF_NETLIST": str(netlist),
-            "$SIGNOFF_DIR": str(self.folder),
-            "$ROOT": str(ROOT),
-        }
-
-    def run(self, deck, name, **params):
-        """Run a deck of benches/ in the subfolder NAME and return its raw files."""
-        text = (DECKS / deck).read_text()
-        for key, value in self.replace.items():
-            text = text.replace(key, value)
-        body, end = re.subn(r"(?im)^\.end\s*\Z", "", text.rstrip() + "\n")
-        if end != 1:
-            raise SimulationError(f"{deck} does not close with .end")
-        lines = [body.rstrip()] + [f".param {key} = {value:.9g}" for key, value in params.items()] + [".end", ""]
-
-        place = self.folder / name
-        place.mkdir(exist_ok=True)
-        written = re.findall(r"(?im)^\s*write\s+(\S+\.raw)\b", text)
-        for file in written:
-            (place / file).unlink(missing_ok=True)
-        (place / f"{name}.sp").write_text("\n".join(lines))
-
-        log = place / f"{name}.log"
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place,
-                                    stdout=handle, stderr=subprocess.STDOUT).returncode
-        failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILED.search(line)]
-        missing = [file for file in written if not (place / file).is_file()]
-        if status or failed or missing:
-            reason = f"exit status {status}" if status else f"'{failed[0][:120]}' in its log" if failed else f"no {missing[0]}"
-            raise SimulationError(f"{deck} failed ({reason}), see {log}")
-        return {file: raw.read(place / file) for file in written}
-
-
-def vector(plot, name):
-    """A vector by its name in the deck; ngspice writes a typed one as v(name) or i(name)."""
-    for key in (name, f"v({name})", f"i({name})"):
-        if key in plot.vectors:
-            return plot.vectors[key]
-    raise MeasureError(f"no vector {name} in the {plot.plot} plot (only {', '.join(plot.vectors)})")
-
 
 def compile_model(folder):
     # OpenVAF compiles for the host CPU unless told otherwise.
@@ -140,19 +77,14 @@ def write_model_card(folder, fit, corner):
 #---------------------------------------------------------------------
 # Tuning loop and block fit
 #---------------------------------------------------------------------
-def tune_levels(runner, clock):
-    """Rail and VCM of the tuning loop alone; in clock mode also the held Vr nodes."""
-    if clock:
-        plot = runner.run("model_tune_clk.sp", "tune")["model_tune_clk.raw"]
-        nodes, windows = ("vddl", "vcm", "htop", "hbot"), CLOCK_WINDOWS_S
-    else:
-        plot = runner.run("model_tune.sp", "tune")["model_tune.raw"]
-        nodes, windows = ("vddl", "vcm"), TUNE_WINDOWS_S
+def tune_levels(runner, hold):
+    """Rail and VCM of the tuning loop alone, in either mode."""
+    plot = runner.run("model_tune.sp", "tune", **hold)["model_tune.raw"]
     time = vector(plot, "time")
     levels = {}
-    for node in nodes:
+    for node in ("vddl", "vcm"):
         wave = vector(plot, node)
-        means = [window_mean(time, wave, start, stop) for start, stop in windows]
+        means = [window_mean(time, wave, start, stop) for start, stop in TUNE_WINDOWS_S]
         if abs(means[1] - means[0]) > SETTLED_V:
             raise MeasureError(f"{node} still moves {1e3 * (means[1] - means[0]):.2f} mV at the end of the ramp run")
         levels[node] = means[1]
@@ -220,13 +152,6 @@ def corner_of(plot):
     return response.corner_hz(frequency, h)
 
 
-def held(levels):
-    """Deck parameters of the transistor filter: clock mode held at the tuning run's Vr."""
-    if "htop" not in levels:
-        return {}
-    return {"mode": 1, "vhtop": levels["htop"], "vhbot": levels["hbot"], "rhold": 1}
-
-
 def transistor_response(runner, hold):
     plot = runner.run("model_transistor_ac.sp", "transistor_ac", **hold)["model_transistor_ac.raw"]
     return {"fc_transistor_hz": corner_of(plot)}
@@ -274,13 +199,12 @@ def thd_amplitude_mvpp(runner, levels):
 #---------------------------------------------------------------------
 # Bench
 #---------------------------------------------------------------------
-def model_runs(runner, corner, typical, sweep, levels=None):
-    """Tuning loop unless its levels are given, block fit and the model ladder."""
+def model_runs(runner, corner, typical, sweep, hold):
+    """Tuning loop, block fit and the model ladder."""
     folder = runner.folder
     compile_model(folder)
     write_model_ladder(folder)
-    if levels is None:
-        levels = tune_levels(runner, clock=False)
+    levels = tune_levels(runner, hold)
     fit = fit_block(runner, levels["vddl"])
     write_model_card(folder, fit, corner)
     loop = {"vddl_loop": levels["vddl"], "vcm_loop": levels["vcm"]}
@@ -300,10 +224,10 @@ def model_runs(runner, corner, typical, sweep, levels=None):
 
 def main():
     parser = argparse.ArgumentParser(description="FDDTA model fit and filter comparison")
-    parser.add_argument("--clock", action="store_true",
-                        help="clock mode: the levels come from a clocked run of the tuning loop, and the "
-                             "transistor filter holds its Vr with the clock stopped")
-    clock = parser.parse_args().clock
+    parser.add_argument("--held", action="store_true",
+                        help="clock mode on a held pair: the clock path runs alone first, and both the "
+                             "tuning run and the transistor filter hold its levels with the clock stopped")
+    held = parser.parse_args().held
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set, the bench runs under signoff")
@@ -314,17 +238,16 @@ def main():
 
     # The model chain is queued first, since it is the longest. Every
     # task holds one ngspice run at a time.
-    # In clock mode the tuning run comes first, because the transistor
-    # filter needs its held levels.
-    if clock and sweep:
+    # In clock mode the clock path runs first, because every filter run
+    # holds its levels.
+    if held and sweep:
         raise SimulationError("the THD sweep compares with the resistor mode's transistors only")
-    levels, hold, figures = None, {}, {}
-    if clock:
-        levels = tune_levels(runner, clock=True)
-        hold = held(levels)
-        figures["vr_held_mv"] = 1e3 * (levels["htop"] - levels["hbot"])
+    hold, figures = {}, {}
+    if held:
+        hold = held_pair.hold_params(held_pair.clock_path_levels(runner))
+        figures |= held_pair.hold_figures(hold)
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        tasks = [pool.submit(model_runs, runner, corner, typical, sweep, levels),
+        tasks = [pool.submit(model_runs, runner, corner, typical, sweep, hold),
                  pool.submit(transistor_response, runner, hold)]
         if typical:
             tasks.append(pool.submit(transistor_noise, runner, hold))

@@ -11,6 +11,7 @@
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/spar_ladder.spice
 .include $ROOT/benches/drive.spice
+.include $ROOT/benches/held.spice
 
 *----------------------------------------------------------------
 * Sources
@@ -20,19 +21,11 @@ iref  0    iref 100n
 vin   vd   0    dc 0 ac 1
 xsrc  vd   inp  inn  vcm  drive
 
-* Resistor mode, or with mode = 1 the clock mode stopped with CLK low
-* and the replica's port-1 nodes held through rhold at the levels of a
-* clocked run of the tuning loop.
-.param mode  = 0
-.param vhtop = 0
-.param vhbot = 0
-.param rhold = 1e15
-vclk  clk  0    0
-vmode mode 0    {mode*vdd}
-vht   ht   0    {vhtop}
-vhb   hb   0    {vhbot}
-rht   ht   xdut.xtune.xopen.htop  {rhold}
-rhb   hb   xdut.xtune.xopen.hbot  {rhold}
+* resistor mode, or the clock mode on a held pair
+.param mode = 0 vr = 0 dcm = 0
+vvr   vr   0    {vr}
+vdcm  dcm  0    {dcm}
+xref  clk  mode vcm xdut.xtune.xopen.htop xdut.xtune.xopen.hbot vr dcm vdd  held  mode={mode}
 
 *----------------------------------------------------------------
 * Device under test

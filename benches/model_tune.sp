@@ -8,6 +8,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/tune.spice
+.include $ROOT/benches/held.spice
 
 *----------------------------------------------------------------
 * Sources
@@ -16,9 +17,11 @@
 vdd   vdd  0    pwl(0 0 100u {vdd})
 iref  0    iref 100n
 
-* resistor mode, no clock
-vclk  clk  0    0
-vmode mode 0    0
+* resistor mode, or the clock mode on a held pair
+.param mode = 0 vr = 0 dcm = 0
+vvr   vr   0    {vr}
+vdcm  dcm  0    {dcm}
+xref  clk  mode vcm xtune.xopen.htop xtune.xopen.hbot vr dcm vdd  held  mode={mode}
 
 *----------------------------------------------------------------
 * Device under test

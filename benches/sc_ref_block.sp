@@ -30,7 +30,7 @@ vmode  mode  0    pwl(0 0 100u {vdd})
 * the sample pulse, for the leakage run.
 .param tstop_clock = 1
 ven    en    0    pwl(0 1 {tstop_clock} 1 {tstop_clock + 10n} 0)
-xclk   clk   en   clock  fclk={fclk} duty={duty} tedge={tedge}
+xclk   clk   en   vdd  clock  fclk={fclk} duty={duty} tedge={tedge}
 
 * Is into the top node and out of the bottom node
 iist   0     stop {is}

@@ -27,9 +27,9 @@ iref  0    iref 100n
 vin   vd   0    dc 0
 xsrc  vd   inp  inn  vcm  drive
 ven   en   0    1
-xclk  clk  en   clock  fclk={fclk} duty={duty}
+xclk  clk  en   vdd  clock  fclk={fclk} duty={duty}
 vlvl  lvl  0    1
-xmode mode lvl  mode_level
+xmode mode lvl  vdd  mode_level
 
 *----------------------------------------------------------------
 * Device under test
@@ -44,18 +44,20 @@ but   ut   0    v = 8.617e-5*(temper + 273.15)
 *----------------------------------------------------------------
 * Measurements
 *----------------------------------------------------------------
-* KLU is used for speed. Levels are averaged over whole clock
-* periods, the final ones over the last eight. The post script
-* judges settling on one-period running means: VDDL and the replica
-* balance within 1 mV of their final values, the output common mode
-* within 5 mV and the differential within 1 mV.
+* KLU is used for speed. The run ends 16 clock periods after the
+* row's 20 ms, enough for the post script to refuse a record that
+* still moves. Levels are averaged over whole clock periods, the final
+* ones over the last eight. The post script judges settling on
+* one-period running means: VDDL and the replica balance within 1 mV
+* of their final values, the output common mode within 5 mV and the
+* differential within 1 mV.
 .option klu
 .control
 set num_threads=1
 save ut outp outn vcm xdut.vddl xdut.xtune.pg xdut.xtune.xopen.tail xdut.xtune.xopen.rp xdut.xtune.xopen.rn xdut.xtune.xopen.gtop xdut.xtune.xopen.gbot
-tran 20u 30m 0 20u uic
 let per = 1/4096
-let tend = 30m
+let tend = 20m + 16*per
+tran 20u $&tend 0 20u uic
 let tfrom = tend - 8*per
 let vddl = v(xdut.vddl)
 let balance = v(xdut.xtune.xopen.rp) - v(xdut.xtune.xopen.rn)

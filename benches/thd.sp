@@ -9,6 +9,7 @@
 .include $ROOT/spice/ladder.spice
 .include $ROOT/spice/spar_ladder.spice
 .include $ROOT/benches/drive.spice
+.include $ROOT/benches/held.spice
 
 *----------------------------------------------------------------
 * Parameters
@@ -24,9 +25,11 @@ iref  0    iref 100n
 vin   vd   0    dc 0 sin(0 {apeak} {ftone})
 xsrc  vd   inp  inn  vcm  drive
 
-* resistor mode, no clock
-vclk  clk  0    0
-vmode mode 0    0
+* resistor mode, or the clock mode on a held pair
+.param mode = 0 vr = 0 dcm = 0
+vvr   vr   0    {vr}
+vdcm  dcm  0    {dcm}
+xref  clk  mode vcm xdut.xtune.xopen.htop xdut.xtune.xopen.hbot vr dcm vdd  held  mode={mode}
 
 *----------------------------------------------------------------
 * Device under test

@@ -666,3 +666,66 @@ hold path: 30.3 uVrms from 1 to 250 Hz at tt (noise bench of the clock
 mode's configuration, records/clock_benches.txt), against 30.2 from the
 model bench's own .noise on held levels. Both leave out the rail's and the
 switched capacitors' own noise.
+
+7.7 Verification in three layers
+--------------------------------
+
+The clock reaches the filter's signal path through one place, the held
+pair on the replica's port-1 gates, so the clock mode is verified in three
+layers. The clock path runs alone, clocked, with the divider fed from the
+bias block's reference diode and the replica's twenty gates as its load
+(clock_path bench, 8 ms, about 16 CPU-seconds). Every locked row but
+power-up and power then runs on the whole filter with MODE high, CLK low
+and the hold nodes driven through 1 Ohm to VCM + dcm +/- vr/2, with vr and
+dcm from the clock path's run of the same corner and sample, in one
+command bench (held_pair.py). The pair follows VCM through the SC node's
+lag of 1.4/fclk, which the loop's .ac sees. Power-up with both ramps and
+the tones check with power run clocked.
+
+The held pair reproduces the clocked filter. The clock path gives a held
+Vr of 28.77, 25.61 and 32.57 mV at tt, slow and fast and a common mode
+0.23 to 0.27 mV below VCM, and the held filter reads 250.8, 253.0 and
+248.4 Hz by .ac, against 251.4, 253.4 and 249.0 Hz from five 5 mV tones
+through the clocked filter before this change (records/clock_benches.txt),
+whose tones lift Gm by about 0.15 %. The loop's margin on the held pair is
+68.1, 82.7 and 57.3 degrees at tt, slow and fast (loop bench by .ac),
+against 65.6, 82.2 and 54.8 from injected tones with the clock running.
+
+7.8 Tones check
+---------------
+
+The tones check runs one deck (tones.sp) twice, clocked and on the held
+pair, and compares the corner read from the same tones. Its first cut
+started both runs from the operating point of the held pair, with the SC
+nodes pulled to the pair's levels until the first connect phase had
+ended. VDDL then fell 2.5 mV within 40 us of the start in both runs and
+took about 3 ms to return, and with 1 mV tones the two runs read 254.4
+and 247.9 Hz, 2.6 % apart (power bench at tt). The operating point is not
+a state that the transient keeps, for reasons not found. Both runs now
+power up on the held pair, the clock starts at 10 ms, and the preset is
+let go at the end of the first connect phase; VDDL then agrees within
+30 uV, but the corners still read 1.45 % apart with 1 mV tones over
+14 to 22 ms. Two windows of the same held run differ by as much, since the
+outputs of a run wander by some 10 uV against a 1 mV tone. With 5 mV tones
+over 14 to 30 ms the difference fell to 0.21 %, and two halves of one run
+still differed by 0.2 %. With 15 mV tones the halves of the held run agree
+within 0.06 % and those of the clocked run within 0.1 %, and the clocked
+run reads 0.09 % below the held one. The tones' own expansion lifts the
+corner by about 0.6 % at 15 mV, alike in both runs, so it cancels. ngspice
+with reltol = 1e-4 had not passed 0.6 ms of the 30 ms run in 15 minutes and
+was stopped.
+
+7.9 Power-up on the held pair
+-----------------------------
+
+The offset bench powers each sample up from a supply ramp, so the held
+pair must follow the clock path's own power-up. Its first cut drove the
+pair with the clock path's vr and dcm, each a mean over a clock period, on
+top of the filter's VCM. The clock path's dcm starts at -0.5 V, since its
+VCM source rises in 100 us while its SC nodes follow with their lag, and
+on the filter's own VCM, which starts high with the rail, this held
+port 1 far below port 2. The replica's balance still read 2.1 mV 20 ms
+after the ramp, and 2 of 2 samples at slow read latched. The pair now
+follows the filter's VCM through the SC node's lag from 0 V, as the SC
+nodes do, with dcm at its settled value and vr as the clock path's
+power-up wave, and 3 of 3 samples read unlatched (offset bench at slow).

@@ -8,9 +8,12 @@ followed, also without simulation. Rows 1 to 9 come from the first review and
 rows R1 and R2 from the second. Rows 10 to 15 come from a review of the first
 transistor-level cut, which ran its own decks on the schematic at the three
 corners and at the crossings. Row 16 comes from a review of the built
-filter on the extracted FDDTA, and rows 22 to 26 from a review of the clock
-mode's plan. Rows 17 to 21 of that review (the model, the measurement code
-and the FDDTA's layout) are not built yet and stand in signoff/pending. Each finding that held is listed below with
+filter on the extracted FDDTA, rows 22 to 26 from a review of the clock
+mode's plan, and rows 27 to 34 from a review of the clock mode's
+verification and its own runs on the built circuit. Rows 17 to 21 (the
+model, the measurement code and the FDDTA's layout) and rows 29 and 31 to
+33 (the clock mode's recovery and matching) are not built yet and stand in
+signoff/pending. Each finding that held is listed below with
 the case that fails, its severity, the fix and the run that covers it.
 Figures quoted as measured come from the typical corner unless a corner is
 named, on the extracted FDDTA where the fix came after the drawing.
@@ -204,8 +207,7 @@ The table below holds one row for each finding.
        differential within 1 mV, counted from the start of the supply ramp.
        A project row runs the bench again with a 10 ms ramp.
      - startup row (100 us ramp) and startup_slow_ramp row (10 ms ramp) at
-       every corner in the resistor mode; the clock mode's startup bench with
-       both ramps (records/clock_benches.txt)
+       every corner in both modes' configurations, clocked in the clock mode
    * - 22
      - With the SC path on the replica's R nodes, the 150 kOhm halves shunt
        each 30 MOhm SC half, Vr falls to about 0.6 mV and the loop drives
@@ -214,8 +216,8 @@ The table below holds one row for each finding.
      - The SC pair has its own nodes. MODE moves the replica's port-1 gates
        between the R pair and the held pair with NMOS switches that carry
        only gate current, and turns the R copies off at their outputs.
-     - the clock mode's ac bench at tt, slow and fast
-       (records/clock_benches.txt)
+     - held_vr row (clock_path bench) and the clocked startup bench's held
+       Vr and VDDL at tt, slow and fast
    * - 23
      - The SC node ripples by about Vr and its mean moves with the clock's
        duty, which would move the cutoff from 219 to 252 Hz between 60 and
@@ -233,25 +235,99 @@ The table below holds one row for each finding.
      - wrong unlatched figure in clock mode
      - Every clocked bench that judges a level averages it over whole clock
        periods (eight, or a one-period running mean for settling).
-     - offset_clk, startup_clk and clock_events benches
+     - startup_clk and clock_events benches; the offset bench now runs on
+       the held pair with the clock stopped, where nothing ripples
    * - 25
      - In clock mode Gm does not follow Iref, so a reference step shows no
        loop dynamics, and an ac run on a held rail is not the IP's circuit.
      - wrong loop and cutoff figures in clock mode
-     - The loop's margin comes from six tones (25 to 300 Hz) injected in
-       series between the OTA output and the pass gate with the clock
-       running, the cutoff
-       and DC gain from five tones through the clocked filter, and only
-       .noise runs on held levels, which its output says.
-     - loop_clk, ac_clk and noise_clk benches (records/clock_benches.txt)
+     - First fixed by tones through the clocked filter and tones injected
+       at the loop's break. Row 27 replaced that: the linear rows run on the
+       held pair, whose reference follows the clock path's Vr and VCM, and
+       no reference step is used.
+     - loop, ac and noise rows of the clock mode's configuration; the
+       tones_check row (row 30)
    * - 26
      - Clocked runs of the whole filter were not budgeted.
      - CI time
      - The clock is 4.096 kHz. Measured, a clocked run takes about 65
        accepted points a clock period and costs about ten times the CPU of a
-       resistor-mode run for the same simulated time, so the clock mode's
-       configuration needs several CPU-hours with its 30 offset samples. It
-       runs outside CI (make signoff-clock), and the clock path is judged in
-       CI block by block.
-     - sc_ref_block, phase_gen_block and is_divider_block rows in the
-       filter's configuration; signoff/pending
+       resistor-mode run for the same simulated time. The clocked runs are
+       kept to the power-up and the tones check (row 28).
+     - the README's table of CPU-minutes per bench
+   * - 27
+     - A held pair at the resistor mode's absolute levels sits 16 mV below
+       and 14 mV above the clock mode's VCM at slow and fast, which moves
+       the replica's Gm by 3.6 % either way; at power-up VCM starts 70 to
+       180 mV above its final level.
+     - wrong cutoff on a held pair
+     - The pair is driven through 1 Ohm from the filter's own VCM node, to
+       VCM + dcm +/- vr/2, with vr and dcm from the clock path's clocked run
+       at the same corner and sample, in the same command bench
+       (held_pair.py). The pair follows VCM through the SC node's lag,
+       1.4/fclk, and the offset bench takes the clock path's own power-up
+       wave of vr and dcm.
+     - every filter row of the clock mode's configuration; held_common row
+       (dcm within 2 mV); tones_check row
+   * - 28
+     - The clock mode's configuration, run clocked, needs about 15
+       CPU-hours, and `.ci/run` already took 47.5 minutes without it.
+     - CI time
+     - Three layers: the clock path alone, clocked; every locked row but
+       power-up and power on the held pair, at about the resistor mode's
+       cost; clocked runs for power-up with both ramps, ended 16 periods
+       after 20 ms, and for the tones check and power at tt. The clock
+       mode's configuration runs first in `make test`.
+     - the README's table of CPU-minutes and the measured `.ci/run`
+   * - 29
+     - A clock that starts 10 ms after power-up settles 17.1 ms later at
+       tt and was run at tt only; slow powers up 3.9 ms slower.
+     - may miss 20 ms at slow
+     - Not built yet: the late clock and the clock gap at slow and fast,
+       and a recovery circuit if either misses.
+     - signoff/pending
+   * - 30
+     - Five tones of 5 mV expand each Gm by about 0.15 %, which .ac cannot
+       see, so tones against .ac would pass a clock effect from -0.7 to
+       +0.3 %.
+     - weak check of the held pair
+     - Tones against tones: one deck (tones.sp), one preset and one window,
+       once clocked and once on the held pair with dcm in, within 0.1 %.
+       Measured on the built bench, a preset from the operating point moved
+       VDDL by 2.5 mV in the first 40 us, and 1 mV tones read the cutoff
+       2 % apart in two windows of the same run, so both runs power up on
+       the held pair, the clock starts at 10 ms, and four 5 mV tones are
+       read over 14 to 30 ms (design notes, section 7.8).
+     - tones_check row at tt; make tones-check at slow and fast
+       (records/tones_check.txt)
+   * - 31
+     - With the clock stopped, the SC nodes run toward the rails and the off
+       sample switch leaks the hold; about 20 % of Vr over a 5 ms gap at
+       fast by hand estimate.
+     - may miss 20 ms after a clock gap at fast
+     - Not built yet: the hold's droop over a 5 ms stop with Is on at fast,
+       and a clamp of the SC nodes or a T-switch if it is large.
+     - signoff/pending
+   * - 32
+     - The first sample after a 5 ms gap puts about seven times Vr on the
+       hold, and VDDL falls 231 mV at slow for about 2 ms.
+     - slow recovery after clock events
+     - Not built yet: the SC nodes held at VCM while the clock is absent
+       and the sample phase kept off for a few periods after it returns.
+     - signoff/pending
+   * - 33
+     - 30 samples at tt spread the clock mode's cutoff by 2.9 % sigma,
+       past 230 to 270 Hz at 3 sigma.
+     - stretch row at risk over mismatch
+     - Not built yet: ratios from enough units on both sides, and the
+       replica's balance error kept small against Vr. The spread is
+       recorded by the clock path and the held pair of each sample.
+     - make mismatch-fc-clock (records/mismatch_fc_clock.txt);
+       signoff/pending
+   * - 34
+     - The clocked benches drove CLK and MODE to the final VDD from the
+       start, up to 1.6 V above the ramping supply.
+     - unphysical power-up in clock mode
+     - CLK and MODE now follow the VDD node in the benches' clock and mode
+       sources.
+     - startup and startup_slow_ramp rows of the clock mode at every corner

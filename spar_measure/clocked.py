@@ -5,7 +5,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from spar_measure.errors import MeasureError, PolarityError
+from spar_measure.errors import MeasureError
 from spar_measure.thd import whole_number
 
 HALF_POWER_DB   = 10 * np.log10(2.0)
@@ -15,10 +15,6 @@ GAUSS_POINTS    = 4
 SPLINE_MARGIN   = 3
 NEAR_POINTS     = 2
 STEP_CHANGE     = 16.0
-
-# The loop gain may lead by this much at the lowest frequency. A larger
-# lead is taken as a loop gain of the wrong sign.
-LEAD_LIMIT_DEG  = 10.0
 
 
 #---------------------------------------------------------------------
@@ -173,7 +169,7 @@ def spline_pieces(time):
 
 
 #---------------------------------------------------------------------
-# Corner and loop margin
+# Corner
 #---------------------------------------------------------------------
 def corner_hz(frequencies, gains_db, reference_db):
     """Frequency where the gain falls to half power below reference_db."""
@@ -184,23 +180,6 @@ def corner_hz(frequencies, gains_db, reference_db):
     target = reference_db - HALF_POWER_DB
     where, _ = falling_crossing(np.log10(frequency), gain, target, f"{target:.3f} dB")
     return float(10 ** where)
-
-
-def loop_margin(frequencies, loop_gain):
-    """(crossover in Hz, phase margin in degrees) of a loop gain T."""
-    frequency, gain = sorted_points(frequencies, loop_gain, "loop gain")
-    if np.any(gain == 0):
-        raise MeasureError("loop gain is zero at a frequency")
-    log_frequency = np.log10(frequency)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if not -180 < phase[0] <= LEAD_LIMIT_DEG:
-        raise PolarityError(
-            f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:g} Hz, "
-            f"expected a lag of less than 180 deg, so its sign is wrong"
-        )
-    where, chosen = falling_crossing(log_frequency, np.log10(np.abs(gain)), 0.0, "unity gain")
-    crossing_phase = CubicSpline(log_frequency[chosen], phase[chosen])(where)
-    return float(10 ** where), float(180 + crossing_phase)
 
 
 def falling_crossing(x, y, level, what):

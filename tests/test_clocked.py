@@ -1,5 +1,5 @@
 #---------------------------------------------------------------------
-# test_clocked.py  Clock-period means, tones, corner and loop margin
+# test_clocked.py  Clock-period means, tones, corner and settling
 #---------------------------------------------------------------------
 import contextlib
 import io
@@ -17,9 +17,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from spar_measure.clocked import (corner_hz, loop_margin, phasor, running_mean,  # noqa: E402
+from spar_measure.clocked import (corner_hz, phasor, running_mean,  # noqa: E402
                                   settle_time, window_mean)
-from spar_measure.errors import MeasureError, PolarityError  # noqa: E402
+from spar_measure.errors import MeasureError  # noqa: E402
 
 SCRIPT        = os.path.join(ROOT, "benches", "clock_post.py")
 CLOCK_PERIOD  = 1 / 4096.0
@@ -79,21 +79,6 @@ def butterworth3(frequency, fc):
 
 def first_order(frequency, fc):
     return 1 / (1 + 1j * np.asarray(frequency) / fc)
-
-
-def two_pole_loop(frequency, gain, pole1, pole2):
-    s = 1j * np.asarray(frequency)
-    return gain / ((1 + s / pole1) * (1 + s / pole2))
-
-
-def two_pole_answer(gain, pole1, pole2):
-    # |T| = 1 is a quadratic in f squared
-    a = 1 / (pole1 * pole2) ** 2
-    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
-    c = 1 - gain ** 2
-    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
-    return crossover, margin
 
 
 def shuffled(seed, *arrays):
@@ -352,71 +337,7 @@ class Corner(unittest.TestCase):
 
 
 #---------------------------------------------------------------------
-# Loop margin
-#---------------------------------------------------------------------
-LOOPS = ((1000.0, 2.0, 5000.0), (300.0, 5.0, 2000.0), (200.0, 4.0, 600.0))
-
-
-class LoopMargin(unittest.TestCase):
-    def tones(self, crossover):
-        return crossover * np.array([0.1, 0.33, 0.6, 0.8, 1.15, 1.5, 2.2, 5.0])
-
-    def test_two_pole_loops(self):
-        for loop in LOOPS:
-            crossover, margin = two_pole_answer(*loop)
-            tones = self.tones(crossover)
-            with self.subTest(loop=loop):
-                measured, measured_margin = loop_margin(tones, two_pole_loop(tones, *loop))
-                self.assertAlmostEqual(measured / crossover, 1.0, delta=0.005)
-                self.assertAlmostEqual(measured_margin, margin, delta=0.5)
-
-    def test_order_does_not_matter(self):
-        crossover, _ = two_pole_answer(*LOOPS[2])
-        tones = self.tones(crossover)
-        gains = two_pole_loop(tones, *LOOPS[2])
-        expected = loop_margin(tones, gains)
-        for seed in range(4):
-            with self.subTest(seed=seed):
-                np.testing.assert_allclose(loop_margin(*shuffled(seed, tones, gains)), expected, rtol=1e-12)
-
-    def test_factor_of_two(self):
-        gain, pole1, pole2 = LOOPS[2]
-        crossover, margin = two_pole_answer(gain, pole1, pole2)
-        doubled, doubled_margin = two_pole_answer(2 * gain, pole1, pole2)
-        tones = self.tones(crossover)
-        measured, measured_margin = loop_margin(tones, two_pole_loop(tones, 2 * gain, pole1, pole2))
-        self.assertAlmostEqual(measured / doubled, 1.0, delta=0.005)
-        self.assertAlmostEqual(measured_margin, doubled_margin, delta=0.5)
-        self.assertGreater(measured / crossover, 1.2)
-        self.assertLess(measured_margin, margin - 5)
-
-    def test_swapped_sign_fails(self):
-        for loop in LOOPS:
-            tones = self.tones(two_pole_answer(*loop)[0])
-            with self.subTest(loop=loop), self.assertRaises(PolarityError):
-                loop_margin(tones, -two_pole_loop(tones, *loop))
-
-    def test_bad_input(self):
-        crossover, _ = two_pole_answer(*LOOPS[0])
-        tones = self.tones(crossover)
-        gains = two_pole_loop(tones, *LOOPS[0])
-        cases = {
-            "above unity at every tone": (tones[:4], gains[:4]),
-            "below unity at every tone": (tones[4:], gains[4:]),
-            "two points": (tones[3:5], gains[3:5]),
-            "zero gain": (tones, np.where(tones > crossover * 3, 0.0, gains)),
-            "nan gain": (tones, np.where(tones > crossover * 3, np.nan, gains)),
-            "tone given twice": (np.append(tones, tones[2]), np.append(gains, gains[2])),
-            "negative tone": (-tones, gains),
-            "lengths differ": (tones, gains[:-1]),
-        }
-        for where, (frequency, values) in cases.items():
-            with self.subTest(where=where), self.assertRaises(MeasureError):
-                loop_margin(frequency, values)
-
-
-#---------------------------------------------------------------------
-# clock_post.py on generated raw files
+# clock_post.py
 #---------------------------------------------------------------------
 def raw_bytes(vectors, plot="Transient Analysis"):
     names = list(vectors)
@@ -597,61 +518,6 @@ class Tones(ClockPost):
                 self.assertFails("tones", *arguments)
         with self.subTest(where="no run folder"):
             self.assertFails("tones", "ac.raw", *TONE_ARGS, folder=False)
-
-
-#---------------------------------------------------------------------
-# loop
-#---------------------------------------------------------------------
-LOOP         = (200.0, 4.0, 600.0)
-LOOP_TONES   = 32.0 * np.array([1, 4, 8, 12, 16, 20, 24, 32, 64])
-LOOP_ARGS    = ["--start", "20m", "--stop", "51.25m", "--tones", ",".join(f"{f:g}" for f in LOOP_TONES)]
-
-
-def loop_record(sign=1.0, seed=11):
-    time = clock_time(0.055, seed)
-    rng = np.random.default_rng(seed)
-    pg = 0.6 + charge_ripple(time, 0.001)
-    ota = 0.6 + charge_ripple(time, 0.004)
-    for frequency in LOOP_TONES:
-        amplitude = 0.001 * np.exp(1j * rng.uniform(-np.pi, np.pi))
-        pg += tone(time, frequency, amplitude)
-        ota -= tone(time, frequency, sign * two_pole_loop(frequency, *LOOP) * amplitude)
-    return {"time": time, "v(ota)": ota, "v(pg)": pg}
-
-
-class Loop(ClockPost):
-    def test_known_loop(self):
-        self.write("loop.raw", raw_bytes(loop_record()))
-        figures = self.figures("loop", "loop.raw", *LOOP_ARGS)
-        names = [f"loop_gain_{f:g}hz_db" for f in LOOP_TONES] + ["crossover_hz", "phase_margin_deg"]
-        self.assertEqual(list(figures), names)
-        for frequency in LOOP_TONES:
-            expected = 20 * math.log10(abs(two_pole_loop(frequency, *LOOP)))
-            self.assertAlmostEqual(figures[f"loop_gain_{frequency:g}hz_db"], expected, delta=0.01)
-        crossover, margin = two_pole_answer(*LOOP)
-        self.assertAlmostEqual(figures["crossover_hz"] / crossover, 1.0, delta=0.005)
-        self.assertAlmostEqual(figures["phase_margin_deg"], margin, delta=0.5)
-
-    def test_swapped_sign_fails(self):
-        self.write("loop.raw", raw_bytes(loop_record(sign=-1.0)))
-        self.assertFails("loop", "loop.raw", *LOOP_ARGS)
-
-    def test_bad_runs(self):
-        record = loop_record()
-        data = raw_bytes(record)
-        self.write("cut.raw", data[:len(data) * 3 // 4])
-        self.write("nopg.raw", raw_bytes({"time": record["time"], "v(ota)": record["v(ota)"]}))
-        self.write("loop.raw", data)
-        cases = {
-            "truncated": ["cut.raw", *LOOP_ARGS],
-            "no pg": ["nopg.raw", *LOOP_ARGS],
-            "no crossing": ["loop.raw", *LOOP_ARGS[:5], "32,128,256"],
-            "tone not applied": ["loop.raw", *LOOP_ARGS[:5], "32,128,256,384,448,512,640,768,1024,2048"],
-            "window outside": ["loop.raw", "--start", "40m", "--stop", "71.25m", *LOOP_ARGS[4:]],
-        }
-        for where, arguments in cases.items():
-            with self.subTest(where=where):
-                self.assertFails("loop", *arguments)
 
 
 #---------------------------------------------------------------------

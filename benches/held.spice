@@ -1,0 +1,26 @@
+*---------------------------------------------------------------------
+* held.spice  Reference pins of the filter benches in either mode
+*---------------------------------------------------------------------
+* mode = 0 is the resistor mode: MODE and CLK low.
+* mode = 1 is the clock mode on a held pair: MODE at the VDD node, CLK
+* low, so the phase generator rests and the replica's port 1 takes the
+* hold nodes, which are driven through 1 Ohm to
+*     VCM + dcm +/- vr/2
+* with vr and dcm the levels of the clock path's own clocked run. Since
+* Cs resets to VCM every period, the pair follows VCM through the SC
+* node's lag, (Cres + Cs)/(Cs fclk) with two reservoir plates on five
+* Cs plates, from 0 V at power-up as the SC nodes do.
+.subckt held clk mode vcm htop hbot vr dcm vdd params: mode=0 tlag={1.4/4096}
+rclk  clk   0     1k
+bm    m     0     v = mode*v(vdd)
+rm    m     mode  1k
+
+* lag, a noiseless integrator
+bl    0     lag   i = (v(vcm) - v(lag))/tlag
+cl    lag   0     1
+
+bt    ht    0     v = v(lag) + v(dcm) + 0.5*v(vr)
+bb    hb    0     v = v(lag) + v(dcm) - 0.5*v(vr)
+rt    ht    htop  {mode > 0.5 ? 1 : 1e15}
+rb    hb    hbot  {mode > 0.5 ? 1 : 1e15}
+.ends
