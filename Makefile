@@ -10,10 +10,11 @@ PYTHON  := build/venv/bin/python
 
 .PHONY: typical typical-resistor typical-clock test fddta-corners noise-contributors startup-corners cutoff-attempts clean
 
-# main job at typical in both modes: response, step and power; the
-# clock mode's response and step on the held pair, with the clock path
-# alone, since its power comes from a clocked run (make tones-check)
-typical: typical-resistor typical-clock
+# main job at typical in both modes side by side: response, step and
+# power; the clock mode's response and step on the held pair, with the
+# clock path alone, since its power comes from a clocked run
+typical: layout venv
+	$(MAKE) --no-print-directory -j2 typical-resistor typical-clock
 
 typical-resistor: layout venv
 	$(SIM) ac step power --corner tt -j 3

@@ -26,7 +26,6 @@ import held_pair
 #---------------------------------------------------------------------
 MODEL_SOURCE  = ROOT / "model" / "fddta.va"
 LADDER_SOURCE = ROOT / "spice" / "ladder.spice"
-DECKS         = ROOT / "benches"
 
 TONE_HZ         = 50
 THD_TARGET_PCT  = 1.0

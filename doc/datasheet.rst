@@ -536,14 +536,62 @@ Over 30 mismatch samples at slow the source and sink copies of Is vary by
 (is_divider_block with --samples 30, run once outside the sign-off). The
 divider draws 10.5 nA from VDD.
 
+The clock mode's own configuration runs the clock path once more as a
+whole, with the divider fed from the bias block's reference diode and the
+replica's twenty gates on the hold nodes (clock_path bench, 8 ms from the
+supply ramp). Its held pair is what the filter benches of section 11.2
+hold, and the table below gives it at each corner, Is being read at the SC
+nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Held Vr (mV)
+     -
+     - 28.77
+     - 25.61
+     - 32.57
+   * - Held Vr against 2·Is/(fclk·Cs) (%)
+     - within 0.5
+     - -0.19
+     - -0.16
+     - -0.21
+   * - Held pair's common mode against VCM (mV)
+     - within 2
+     - -0.23
+     - -0.23
+     - -0.27
+   * - Is (nA)
+     -
+     - 0.502
+     - 0.501
+     - 0.502
+   * - Cs, one half (pF)
+     -
+     - 8.50
+     - 9.54
+     - 7.51
+
 11.2 Filter in clock mode
 -------------------------
 
-The table below gives the clocked filter's main figures, each from one
-`signoff sim` call of the clock mode's configuration
-(sweeps/spar_ladder_clk.toml) at the corner shown, as recorded in
-records/clock_benches.txt. The cutoff comes from five tones through the
-clocked filter.
+The clock mode is signed off in three layers, since the clock reaches the
+filter's signal path only through the held pair. The clock path runs
+alone, clocked, with the replica's gates as its load. The whole filter
+then runs with MODE high and CLK low, its hold nodes driven through 1 Ohm
+to VCM + dcm ± vr/2 with vr and dcm from the clock path's run of the same
+corner and sample, and the pair following VCM through the SC node's lag of
+1.4/fclk. Every locked row but power-up and power runs on that held pair
+with the resistor mode's own analyses. Power-up, power and a check of the
+held pair against the clocked filter run clocked. The table below gives
+the figures of ``signoff run signoff/spar_ladder_clk.toml`` in the run of ``.ci/run``
+on a fresh clone of the commit that brought in the three layers,
+with the FDDTA extracted.
 
 .. list-table::
    :header-rows: 1
@@ -553,28 +601,40 @@ clocked filter.
      - slow
      - fast
    * - Cutoff (Hz)
-     - 251.4
-     - 253.4
-     - 249.0
-   * - Gain at 50 Hz (dB)
-     - -0.09
-     - -0.09
-     - -0.09
+     - 250.8
+     - 253.0
+     - 248.4
+   * - DC gain (dB)
+     - -0.10
+     - -0.10
+     - -0.10
    * - Attenuation at 2 kHz (dB)
-     - 53.9
-     - 53.6
-     - 54.1
+     - 53.8
+     - 53.5
+     - 54.0
    * - THD, 50 Hz, 100 mVpp (%)
-     - 0.47
-     - 0.39
-     - 0.46
+     - 0.42
+     - 0.34
+     - 0.41
+   * - Input noise, 1 to 250 Hz (uVrms)
+     - 30.2
+     -
+     -
    * - Loop phase margin (deg)
-     - 65.6
-     - 82.2
-     - 54.8
+     - 68.1
+     - 82.7
+     - 57.3
+   * - Loop crossover (Hz)
+     - 134
+     - 67
+     - 159
+   * - Step overshoot (%)
+     - 8.53
+     -
+     -
    * - Power-up settling, 100 us and 10 ms ramps (ms)
      - 11.0, 16.7
-     - 14.9, 19.1
+     - 14.9, 18.9
      - 12.2, 15.6
    * - Output offset sigma, 30 samples (mV)
      -
@@ -583,28 +643,95 @@ clocked filter.
    * - Samples unlatched
      -
      - 30 of 30
-     - 
+     -
+   * - Power from VDD (uW)
+     - 0.478
+     -
+     -
+   * - Model cutoff error (%)
+     - -0.17
+     - -0.12
+     - -0.22
+   * - Tones, clocked against held pair (%)
+     - +0.01
+     -
+     -
+   * - Held Vr (mV)
+     - 28.77
+     - 25.61
+     - 32.57
+   * - Held Vr against 2·Is/(fclk·Cs) (%)
+     - -0.19
+     - -0.16
+     - -0.21
+   * - Held pair's common mode against VCM (mV)
+     - -0.23
+     - -0.23
+     - -0.27
    * - VDDL (V)
      - 1.347
      - 1.441
      - 1.205
+   * - VCM (V)
+     - 0.469
+     - 0.521
+     - 0.410
 
-The cutoff spreads by 1.7 % over the three corners, against 58 % in the
-resistor mode. Gm is proportional to fclk, and a clock 1 % slow or fast
-moves the cutoff by -1.01 and +1.01 % (248.86 and 253.94 Hz at tt, against
-251.4 Hz), while 40 and 60 % duty leave it at 251.39 and 251.38 Hz (ac
-bench, section 11.3). The held Vr moves under 0.01 % between 40 and 60 %
-duty (section 11.1). The filter draws 0.477 uW from VDD at tt in clock
-mode (power bench), 0.16 uW less than in the resistor mode, since the R
-copies are off there. The divider's 10.5 nA runs in both modes, and the
-phase generator adds about 4 nW. The loop's margin and the power-up come
-from runs made after the loop gained its zero (design notes, section 3.5),
-which took the margin at fast from 43.1 to 54.8 degrees and the slow
-power-up with a 10 ms ramp from 20.2 to 19.1 ms, and so do the offset and
-latch figures (30 fixed-seed samples at slow, 0 C and 1.62 V, each level a
-mean over eight clock periods); the other figures are from the tree before
-it. The clock mode's runs at the crossings and its cutoff
-over mismatch were not run for their CPU time and stand in signoff/pending.
+The cutoff spreads by 1.8 % over the three corners, against 58 % in the
+resistor mode. Gm is proportional to fclk, so a clock 1 % slow or fast
+moves the cutoff by 1 % (248.86 and 253.94 Hz at tt against 251.4 Hz in
+the clocked runs of section 11.3), while the held Vr moves under 0.01 %
+between 40 and 60 % duty (section 11.1). The held pair reads within
+0.01 % of the clocked filter at tt (tones check, four 15 mV tones read
+over 14 to 30 ms, the clock started at 10 ms on a settled held pair); the
+same check at slow and fast is recorded by `make tones-check`
+(records/tones_check.txt). The filter draws 0.478 uW from VDD at tt in
+clock mode, over whole clock periods of the clocked run, 0.16 uW less than
+in the resistor mode, since the R copies are off there. The noise is
+.noise on the held pair: it holds the rail's noise but not that of the
+switched capacitors.
+
+A mode change moves the rail from one reference's level to the other's,
+and the cutoff with it. The table below sets the two modes side by side
+(ac bench of each mode's sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDL, resistor mode (V)
+     - VDDL, clock mode (V)
+     - Cutoff, resistor mode (Hz)
+     - Cutoff, clock mode (Hz)
+   * - tt
+     - 1.341
+     - 1.347
+     - 240.1
+     - 250.8
+   * - slow
+     - 1.405
+     - 1.440
+     - 193.3
+     - 253.0
+   * - fast
+     - 1.237
+     - 1.205
+     - 305.6
+     - 248.4
+
+Over the crossings of the specification's ranges the clock mode's cutoff
+stays within 247.3 to 253.4 Hz (fast at 0 C and slow at 70 C), the loop's
+margin is 51.7 degrees or more (fast at 0 C) and power-up settles within
+14.9 ms (records/crossings_clk.txt, make crossings-clock: the held-pair
+benches, the clock path and the clocked startup bench with its 100 us
+ramp). Over 30 fixed-seed mismatch samples at tt, each with its own clock
+path and held pair, the cutoff spreads 2.6 % sigma about 249.9 Hz, from
+229.8 to 259.8 Hz, and the held Vr 1.3 % sigma (records/mismatch_fc_clock.txt,
+make mismatch-fc-clock). The kit's mismatch section varies each device's
+local terms but not the sheet values of res_high_po and MIM, which do not
+enter the clock mode's cutoff except through Cs against the ladder's
+capacitors. The spread misses the project's aim of 2 % sigma and stands in
+signoff/pending.
 
 11.3 Clock and mode events
 --------------------------
@@ -612,7 +739,8 @@ over mismatch were not run for their CPU time and stand in signoff/pending.
 The cases below ran at tt from a 100 us supply ramp (make clock-cases with
 its --cases and --corners options, records/clock_cases.txt), first on the
 tree before the loop gained its zero (design notes, section 3.5) and again
-with it. Settling is
+with it, both times before the benches' CLK and MODE followed the ramping
+supply. Settling is
 judged as in the startup bench, VDDL and the replica balance within 1 mV of
 their final values on one-period running means, and is given after the
 last event.
@@ -636,7 +764,7 @@ last event.
 Without a clock the SC nodes run to the ends of the Is copies' range, so
 the first samples after the clock starts hold a Vr far too large, and the
 loop needs most of the 20 ms to recover. The duty of 40 and 60 % and a
-clock 1 % slow and fast ran through the ac bench alone, with the zero in
-the loop (--benches ac, records/clock_cases.txt): the cutoffs of section
-11.2. Their power-up, MODE falling alone and the slow and fast corners were
-not run on the whole filter.
+clock 1 % slow and fast ran through the clocked ac bench of that tree, with
+the zero in the loop (--benches ac, records/clock_cases.txt), and read
+251.39, 251.38, 248.86 and 253.94 Hz against 251.4 Hz. MODE falling alone
+and the slow and fast corners were not run on the whole filter.

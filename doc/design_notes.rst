@@ -691,6 +691,15 @@ whose tones lift Gm by about 0.15 %. The loop's margin on the held pair is
 68.1, 82.7 and 57.3 degrees at tt, slow and fast (loop bench by .ac),
 against 65.6, 82.2 and 54.8 from injected tones with the clock running.
 
+The whole clock-mode configuration took 32 minutes and 245 CPU-minutes on
+8 cores in one `.ci/run`, 134 of them in the 30 offset samples and 52 in
+the six clocked power-up runs. At that cost the crossings and the cutoff
+over mismatch, each about 10 CPU-hours clocked, run as recorded targets:
+the cutoff stays within 247.3 to 253.4 Hz at the crossings
+(records/crossings_clk.txt), and spreads 2.6 % sigma over 30 samples at tt
+(records/mismatch_fc_clock.txt), against 2.9 % from the clocked runs of the
+design review.
+
 7.8 Tones check
 ---------------
 

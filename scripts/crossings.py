@@ -3,6 +3,7 @@
 # crossings.py  Block benches at the corner crossings
 #---------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import datetime
 import hashlib
 import math
@@ -10,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -47,12 +49,18 @@ BENCHES = [
     ("startup",     ["settle_ms", "vddl_v", "vcm_v", "gate_room_v"]),
 ]
 CLOCK_BENCHES = [
-    ("loop",         ["phase_margin_deg", "crossover_hz"]),
-    ("ac",           ["fc_hz", "dc_gain_db", "stopband_db"]),
-    ("thd",          ["thd_pct"]),
-    ("startup",      ["settle_ms", "vddl_v", "vcm_v", "vr_held_mv", "gate_room_v"]),
-    ("sc_ref_block", ["vr_error_pct", "duty_shift_pct", "leak_pct"]),
+    ("loop",       ["phase_margin_deg", "crossover_hz"]),
+    ("ac",         ["fc_hz", "dc_gain_db", "stopband_db"]),
+    ("thd",        ["thd_pct"]),
+    ("clock_path", ["vr_mv", "dcm_mv", "vr_error_pct"]),
+    ("startup",    ["settle_ms", "vddl_v", "vcm_v", "vr_held_mv", "gate_room_v"]),
 ]
+
+# The clocked startup runs its default 100 us ramp alone, on one core of
+# its own beside the filter benches. A second ramp at every crossing
+# would double the longest runs here.
+FIXED = {}
+CLOCK_FIXED = {"startup": {"tramp": "100u"}}
 
 # These two benches take the replica level (vcm) and the pass gate (vpg)
 # from a table over VDD made for tt, slow and fast only. Every case here
@@ -114,7 +122,7 @@ def applies(row, case, at):
 #----------------------------------------------------------------
 # Runs
 #----------------------------------------------------------------
-def simulate(benches, cases, out, log, at=None, reuse=False):
+def simulate(benches, cases, out, log, at=None, reuse=False, jobs=None):
     """One signoff sim call, its printed lines kept in a log beside the runs."""
     if reuse:
         if not os.path.exists(os.path.join(ROOT, log)):
@@ -122,10 +130,10 @@ def simulate(benches, cases, out, log, at=None, reuse=False):
         with open(os.path.join(ROOT, log)) as handle:
             return handle.read()
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(cases),
-               "--samples", "0", "-j", str(JOBS), "--out", out]
+               "--samples", "0", "-j", str(jobs or JOBS), "--out", out]
     for name, value in (at or {}).items():
         command += ["--at", f"{name}={value}"]
-    print("+ " + " ".join(command), flush=True)
+    print("+ " + " ".join(command) + "\n", end="", flush=True)
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         text = done.stdout + done.stderr
@@ -278,15 +286,29 @@ def record_head(title, command, started, tree, changed, netlists, config):
     ]
 
 
-def write_record(path, command, started, tree, changed, netlists, corners, cases, lines, levels, limits):
+def write_record(path, command, started, tree, changed, netlists, corners, cases, lines, levels, limits, left_out=()):
+    leveled = any(bench in LEVELED for bench, _ in BENCHES)
+    title = "Block benches at the corner crossings" if leveled else "Clock mode's benches at the corner crossings"
     out = [
-        *record_head(f"{os.path.basename(path)}  Block benches at the corner crossings", command, started, tree, changed,
-                     netlists, CONFIG),
+        *record_head(f"{os.path.basename(path)}  {title}", command, started, tree, changed, netlists, CONFIG),
         "1. Cases",
         "",
-        "Each case runs every bench once, with no mismatch, in one signoff sim call a case.",
-        "",
     ]
+    if FIXED:
+        fixed = " ".join(f"{bench} with --at " + " ".join(f"{key}={value}" for key, value in at.items())
+                         for bench, at in FIXED.items())
+        text = ("Each case runs every bench once, with no mismatch. The loop, ac and thd benches each run "
+                "the clock path alone, clocked, and then the resistor mode's deck with MODE high on the "
+                "held pair that it gives. The clock_path bench is that clock path run alone, and startup "
+                "is a clocked run of the whole filter from the supply ramp. The filter benches share one "
+                f"signoff sim call a case on {JOBS} cores. Beside it, one core runs {fixed}, a call of its "
+                "own for each case, so that startup runs its default 100 us supply ramp alone.")
+        if left_out:
+            text += (" Rows that set another condition of those benches are left out here"
+                     f" ({', '.join(left_out)}).")
+        out += textwrap.wrap(text, 80) + [""]
+    else:
+        out += ["Each case runs every bench once, with no mismatch, in one signoff sim call a case.", ""]
     by_name = {corner["name"]: corner for corner in corners}
     rows = []
     for name, about in cases:
@@ -295,18 +317,21 @@ def write_record(path, command, started, tree, changed, netlists, corners, cases
                      f"{corner['temp']:g}", f"{corner['vdd']:g}", about])
     out += table(rows, ["case", "process", "res", "cap", "temp (C)", "vdd (V)", "crossing"])
 
-    out += ["", "2. Levels of the OTA and bias benches", "",
-            "The OTA and bias benches hold their inputs at the replica level (vcm) and the",
-            "pass gate (vpg). Each case sets both from its own startup run. The levels that",
-            "the benches' table over VDD would give are shown beside them.", ""]
-    rows = []
-    for name, _ in cases:
-        level, fixed = levels.get(name, {}), table_levels(by_name[name]["vdd"])
-        rows.append([name, *[round_level(level[key]) if key in level else "none" for key in ("vcm", "vpg")],
-                     *[round_level(fixed[key]) if key in fixed else "unread" for key in ("vcm", "vpg")]])
-    out += table(rows, ["case", "vcm (V)", "vpg (V)", "table vcm (V)", "table vpg (V)"])
+    section = 2
+    if leveled:
+        out += ["", "2. Levels of the OTA and bias benches", "",
+                "The OTA and bias benches hold their inputs at the replica level (vcm) and the",
+                "pass gate (vpg). Each case sets both from its own startup run. The levels that",
+                "the benches' table over VDD would give are shown beside them.", ""]
+        rows = []
+        for name, _ in cases:
+            level, fixed = levels.get(name, {}), table_levels(by_name[name]["vdd"])
+            rows.append([name, *[round_level(level[key]) if key in level else "none" for key in ("vcm", "vpg")],
+                         *[round_level(fixed[key]) if key in fixed else "unread" for key in ("vcm", "vpg")]])
+        out += table(rows, ["case", "vcm (V)", "vpg (V)", "table vcm (V)", "table vpg (V)"])
+        section += 1
 
-    out += ["", "3. Results", "",
+    out += ["", f"{section}. Results", "",
             "The last column holds signoff's own line for each row that it printed as",
             "missed in that run. A failed run printed no figure or stopped with the",
             "message shown.", ""]
@@ -316,7 +341,7 @@ def write_record(path, command, started, tree, changed, netlists, corners, cases
         rows.append([case, label, verdict, "  ".join(shown), note])
     out += table(rows, ["case", "bench", "verdict", "figures", "misses or fault"])
 
-    out += ["", "4. Limits", "", "signoff sim judged the runs against these rows of the sign-off configuration.", ""]
+    out += ["", f"{section + 1}. Limits", "", "signoff sim judged the runs against these rows of the sign-off configuration.", ""]
     rows = []
     for figure, entries in sorted(limits.items()):
         if figure.split(".")[0] not in dict(BENCHES):
@@ -340,6 +365,7 @@ def write_record(path, command, started, tree, changed, netlists, corners, cases
 # Main
 #----------------------------------------------------------------
 def main(argv=None):
+    global CONFIG, RUNS, RECORD, BENCHES, FIXED
     parser = argparse.ArgumentParser(description="Run the block benches at the corner crossings.")
     parser.add_argument("--cases", help="cases to run, with commas between them (default: all)")
     parser.add_argument("--mode", choices=sorted(MODES), default="resistor",
@@ -348,10 +374,9 @@ def main(argv=None):
     parser.add_argument("--from-logs", action="store_true",
                         help=f"write the record again from the logs of the last run in {RUNS}")
     args = parser.parse_args(argv)
-    global CONFIG, RUNS, RECORD, BENCHES
     CONFIG, RUNS, RECORD = MODES[args.mode]
     if args.mode == "clock":
-        BENCHES = CLOCK_BENCHES
+        BENCHES, FIXED = CLOCK_BENCHES, CLOCK_FIXED
     args.record = args.record or RECORD
 
     cases = CASES
@@ -364,6 +389,11 @@ def main(argv=None):
     names = [name for name, _ in cases]
 
     corners, rows = load_config(CONFIG)
+
+    # rows that sweep a condition which a bench here holds fixed
+    left_out = [row["name"] for row in rows
+                if set(row.get("at", {})) & set(FIXED.get(row["figure"].split(".")[0], {}))]
+    rows = [row for row in rows if row["name"] not in left_out]
     limits = limits_of(rows)
     rows_of = {}
     for row in rows:
@@ -387,16 +417,29 @@ def main(argv=None):
 
     # filter benches, one signoff call per case, so that signoff's row lines
     # give the verdict of that case alone
-    plain = [bench for bench, _ in BENCHES if bench not in LEVELED]
+    plain = [bench for bench, _ in BENCHES if bench not in LEVELED and bench not in FIXED]
     results, verdicts, netlists = {}, [], None
-    for name in names:
-        more, more_verdicts, more_netlists, trouble = parse(simulate(plain, [name], f"{RUNS}/filter_{name}",
-                                                                     f"{RUNS}/filter_{name}.log", reuse=args.from_logs))
-        results.update(more)
-        verdicts += more_verdicts
-        netlists = netlists or more_netlists
-        for bench in plain:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pending = {(bench, name): pool.submit(simulate, [bench], [name], f"{RUNS}/{bench}_{name}",
+                                              f"{RUNS}/{bench}_{name}.log", at=FIXED[bench],
+                                              reuse=args.from_logs, jobs=1)
+                   for name in names for bench in FIXED}
+        for name in names:
+            more, more_verdicts, more_netlists, trouble = parse(simulate(plain, [name], f"{RUNS}/filter_{name}",
+                                                                         f"{RUNS}/filter_{name}.log", reuse=args.from_logs))
+            results.update(more)
+            verdicts += more_verdicts
+            netlists = netlists or more_netlists
+            for bench in plain:
+                results.setdefault((bench, name, ()), {"figures": {}, "fault": trouble or "no result line was printed"})
+
+        # held conditions are not a sweep: file each as the plain run
+        for (bench, name), task in pending.items():
+            more, more_verdicts, more_netlists, trouble = parse(task.result())
+            results.update({(bench, case, ()): result for (bench, case, _), result in more.items()})
+            verdicts += [dict(line, at=()) for line in more_verdicts if line["row"] not in left_out]
             results.setdefault((bench, name, ()), {"figures": {}, "fault": trouble or "no result line was printed"})
+            netlists = netlists or more_netlists
 
     # OTA and bias at the levels of each case
     levels = {}
@@ -438,7 +481,8 @@ def main(argv=None):
         changed = moved(before, fingerprint())
         with open(stamp, "a") as handle:
             handle.write(" ".join(changed) + "\n")
-    counts = write_record(args.record, command, started, tree, changed, netlists, corners, cases, lines, levels, limits)
+    counts = write_record(args.record, command, started, tree, changed, netlists, corners, cases, lines, levels, limits,
+                          left_out)
     print(f"{args.record}: {len(lines)} runs, {counts['pass']} pass, {counts['MISS']} miss, {counts['FAILED']} failed")
     if changed:
         print(f"changed during the run: {' '.join(changed)}")

@@ -137,16 +137,23 @@ SWEEPS = {
         corner="tt",
         figures=(Figure("fc_hz", "fc (Hz)", "{:.2f}"),
                  Figure("dc_gain_db", "DC gain (dB)", "{:+.3f}"),
-                 Figure("stopband_db", "stopband (dB)", "{:.2f}")),
-        summary=("fc_hz", "dc_gain_db", "stopband_db"),
-        method=("The clock mode's ac bench: tones at 50, 200, 250, 300 and 2000 Hz over 14 to 34 ms of a "
-                "clocked run from the supply ramp, the cutoff interpolated from the gains in dB against "
-                "log f. The samples vary the MIM capacitors, the Iref/Is divider, the replica, the k:1 "
-                "mirror, the VCM bank and the switches."),
+                 Figure("stopband_db", "stopband (dB)", "{:.2f}"),
+                 Figure("vr_held_mv", "held Vr (mV)", "{:.4f}"),
+                 Figure("dcm_mv", "held CM (mV)", "{:+.4f}")),
+        summary=("fc_hz", "dc_gain_db", "stopband_db", "vr_held_mv", "dcm_mv"),
+        method=("The clock mode's ac bench works in two ngspice runs a sample. The first is the clock path "
+                "alone, clocked (benches/clock_path.sp), run for 8 ms from the supply ramp. The held pair's "
+                "Vr and its common mode against VCM are the means of its last eight clock periods, shown "
+                "here as held Vr and held CM. The second is the resistor mode's ac deck with MODE high, "
+                "CLK low and the replica's hold nodes driven to VCM + dcm +/- vr/2 from those levels. "
+                "It gives the cutoff, DC gain and stopband by .ac, as in the resistor mode. Both runs "
+                "carry the sample's seed with the mismatch switched on, but each run draws its own "
+                "mismatch. The clock path's devices in the second run therefore differ from those that set "
+                "the held pair in the first."),
         row="cutoff",
         row_figure="fc_hz",
         nominal=("tt", "slow", "fast"),
-        config="sweeps/spar_ladder_clk.toml"),
+        config="signoff/spar_ladder_clk.toml"),
 }
 
 
@@ -215,37 +222,61 @@ class Sample:
     netlist: str = ""
 
 
+def is_command(folder):
+    """A command bench's run folder holds its own ngspice runs in subfolders."""
+    return (folder / "command.log.cmd").is_file() or (folder / "command.log").is_file()
+
+
 def netlist_print(folder):
-    """A hash of the cells and the deck that a run simulated, without the
+    """A hash of the cells and the decks that a run simulated, without the
     lines that the corner, the seed and the mismatch switch change."""
     try:
         cells = (folder / "cells.spice").read_text()
-        deck = (folder / "run.sp").read_text().split(".include cells.spice", 1)[-1]
+        if is_command(folder):
+            decks = [path.read_text() for path in sorted(folder.glob("*/*.sp"))]
+            if not decks:
+                return ""
+        else:
+            decks = [(folder / "run.sp").read_text().split(".include cells.spice", 1)[-1]]
     except OSError:
         return ""
-    kept = [line for line in deck.splitlines() if not re.match(r"\.(param|option|temp)\b", line, re.I)]
+
+    # a command bench's decks include the header and cells by the run folder's path
+    kept = [line for deck in decks for line in deck.splitlines()
+            if not re.match(r"\.(param|option|temp)\b", line, re.I) and str(folder) not in line]
     return hashlib.sha256((cells + "\n".join(kept)).encode()).hexdigest()[:12]
 
 
 def read_sample(folder, label, wanted):
     sample = Sample(label, netlist=netlist_print(folder))
-    deck, log = folder / "run.sp", folder / "run.log"
+    command = is_command(folder)
+    deck = folder / ("header.spice" if command else "run.sp")
+    log = folder / ("command.log" if command else "run.log")
+
     # a nominal run carries a seed too, with the mismatch switched off
     if deck.is_file() and (match := SEED.search(text := deck.read_text())) and MISMATCH_ON.search(text):
         sample.seed = match[1]
     if not log.is_file():
-        sample.fault = "no run log"
+        sample.fault = f"no {log.name}"
         return sample
+
+    # A command bench prints its figures in command.log and leaves each
+    # ngspice run's log in a subfolder. Any other line it printed is its
+    # own message, as on a failed run.
     text = log.read_text(errors="replace")
-    failed, errors = [], []
-    for line in text.splitlines():
+    runs = [path.read_text(errors="replace") for path in sorted(folder.glob("*/*.log"))] if command else [text]
+    failed, errors, said = [], [], []
+    for line in "\n".join(runs).splitlines():
         if match := FAILED_MEASURE.match(line):
             failed.append(match[1] or match[2])
         elif ERROR.search(line):
             errors.append(line.strip())
-        elif match := VALUE.match(line):
+    for line in text.splitlines():
+        if match := VALUE.match(line):
             sample.values[match[1].lower()] = float(match[2])
-    if "Transient op finished" in text:
+        elif command and line.strip():
+            said.append(line.strip())
+    if any("Transient op finished" in run for run in runs):
         sample.notes.append("operating point by transient fallback")
     missing = [name for name in wanted if not math.isfinite(sample.values.get(name, math.nan))]
     if errors:
@@ -253,7 +284,7 @@ def read_sample(folder, label, wanted):
     elif failed:
         sample.fault = "failed measure " + ", ".join(dict.fromkeys(failed))
     elif missing:
-        sample.fault = "printed no " + ", ".join(missing)
+        sample.fault = "printed no " + ", ".join(missing) + (f" ({said[-1]})" if said else "")
     return sample
 
 

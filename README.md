@@ -128,60 +128,65 @@ not run.
 
 ### 3.2 Clock mode
 
-The table below gives the locked rows in clock mode, with MODE high and CLK
-at 4.096 kHz and 50 % duty from the supply ramp on. The clock mode's
-configuration (sweeps/spar_ladder_clk.toml) was not run whole, since it
-needs about 15 CPU-hours; every figure comes from one `signoff sim` call of
-its bench at the corner shown, recorded with its command in
-records/clock_benches.txt, on the FDDTA extracted from its layout. The loop,
-power-up, offset and noise rows and the model at slow and fast ran after the loop gained its zero (design notes,
-section 3.5); the others are from the tree before it, and at tt the clock
-mode's `make typical` in the CI run named in section 3.1 read the same
-cutoff, power and step again (251.4 Hz, 0.477 uW, 8.55 %). A linear
-analysis cannot run with the clock switching, so the cutoff, the DC gain and
-the stopband come from five tones (50, 200, 250, 300 and 2000 Hz) through
-the clocked filter, the DC gain being the gain at 50 Hz, and the loop's
-margin from six tones (25 to 300 Hz) injected between the OTA output and
-the pass gate.
-The noise is an estimate from .noise on the levels of a clocked run, with
-the clock stopped and the rail and the held Vr put back by bench sources,
-which leaves out the rail's and the switched capacitors' own noise.
+The clock reaches the filter's signal path only through the held pair on
+the replica's port 1, so the clock mode is verified in three layers. The
+clock path runs alone, clocked, with the divider, the phase generator, the
+SC pair and the replica's gates as its load (clock_path bench). Every
+locked row but power-up and power then runs on the whole filter with MODE
+high, CLK low and the hold nodes driven through 1 Ohm to
+VCM + dcm ± vr/2, where vr and dcm come from the clock path's run of the
+same corner and sample in the same bench (benches/held_pair.py), and the
+pair follows VCM through the SC node's lag of 1.4/fclk. Power-up with both
+ramps runs clocked, and so do the power and the tones check, which reads
+the same four tones once clocked and once on the held pair. Every figure
+below comes from one `signoff run signoff/spar_ladder_clk.toml` on the
+committed netlists (the run of `.ci/run` on a fresh clone of the commit
+that brought in the three layers), with the FDDTA extracted from its
+layout. The last column gives the layer (1 the clock path alone, 2 the
+held pair, 3 the clocked filter) and the bench.
 
-| Row | Limit | tt | slow | fast | Bench |
+| Row | Limit | tt | slow | fast | Layer (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 251.4 | 253.4 | 249.0 | ac |
-| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 251.4 | 253.4 | 249.0 | ac |
-| Gain at 50 Hz, as DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.09 | -0.09 | ac |
-| Attenuation at 2 kHz (dB) | at least 40 | 53.9 | 53.6 | 54.1 | ac |
-| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.47 | 0.39 | 0.46 | thd |
-| Input noise, 1 to 250 Hz, held levels (uVrms) | at most 60 | 30.3 (2) | | | noise |
-| Output offset sigma (mV) | at most 6 | | 1.92 (30 samples) | | offset |
-| Samples unlatched | every one | | 30 of 30 | | offset |
-| Power from VDD (uW) | at most 1.2 | 0.477 | | | power |
-| Step overshoot (%) | 4 to 12 | 8.55 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 65.6 | 82.2 | 54.8 | loop |
-| Power-up settling (ms) | at most 20 | 11.0 | 14.9 | 12.2 | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 19.1 | 15.6 | startup |
-| Model cutoff error (%) | within 5 | -0.34 | -0.08 | -0.18 | model |
-| Dynamic range, stretch (dB) | at least 60 | 64.8 | | | model |
-| Held Vr (mV) | | 28.76 | 25.60 | 32.57 | startup |
-| VDDL (V) | | 1.347 | 1.441 | 1.205 | startup |
-| VCM (V) | | 0.469 | 0.521 | 0.410 | startup |
+| -3 dB frequency (Hz) | 200 to 300 | 250.8 | 253.0 | 248.4 | 2 (ac) |
+| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 250.8 | 253.0 | 248.4 | 2 (ac) |
+| DC gain (dB) | -1.5 to +0.5 | -0.10 | -0.10 | -0.10 | 2 (ac) |
+| Attenuation at 2 kHz (dB) | at least 40 | 53.8 | 53.5 | 54.0 | 2 (ac) |
+| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.42 | 0.34 | 0.41 | 2 (thd) |
+| Input noise, 1 to 250 Hz, held pair (uVrms) | at most 60 | 30.2 | | | 2 (noise) |
+| Output offset sigma (mV) | at most 6 | | 1.92 (30 samples) | | 1 and 2 (offset) |
+| Samples unlatched | every one | | 30 of 30 | | 1 and 2 (offset) |
+| Power from VDD (uW) | at most 1.2 | 0.478 | | | 3 (power) |
+| Step overshoot (%) | 4 to 12 | 8.53 | | | 2 (step) |
+| Tuning loop phase margin (deg) | at least 45 | 68.1 | 82.7 | 57.3 | 2 (loop) |
+| Power-up settling (ms) | at most 20 | 11.0 | 14.9 | 12.2 | 3 (startup) |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 18.9 | 15.6 | 3 (startup) |
+| Model cutoff error (%) | within 5 | -0.17 | -0.12 | -0.22 | 2 (model) |
+| Dynamic range, stretch (dB) | at least 60 | 64.8 | | | 2 (model) |
+| Tones, clocked against held pair (%) | within 0.1 | +0.01 | | | 3 (power) |
+| Held Vr against 2·Is/(fclk·Cs) (%) | within 0.5 | -0.19 | -0.16 | -0.21 | 1 (clock_path) |
+| Held pair's common mode against VCM (mV) | within 2 | -0.23 | -0.23 | -0.27 | 1 (clock_path) |
+| Held Vr (mV) | | 28.77 | 25.61 | 32.57 | 1 (clock_path) |
+| VDDL (V) | | 1.347 | 1.441 | 1.205 | 3 (startup) |
+| VCM (V) | | 0.469 | 0.521 | 0.410 | 3 (startup) |
 
-The rows not run stand in signoff/pending. (2) An estimate: .noise on the
-levels that a 14 ms clocked run settled to (VDDL, the held Vr and the SC
-nodes), put back by bench sources with the clock stopped low. Its first
-three runs did not converge (design notes 7.6); the model bench's own
-.noise on held levels read 30.2 uVrms. The cutoff moves by 1.7 % over the three corners, where the
-resistor mode's moves by 58 %, because Cs and the ladder's capacitors are
-the same MIM: the held Vr follows 1/Cs (25.6 mV at slow, 32.6 mV at fast)
-and Gm with it. At fast the larger Vr raises the replica's gain in the
-loop, which crosses over at 152 Hz with 54.8 degrees of margin (43.1 before
-the zero); at slow VDDL sits 0.18 V under VDD, the pass device's gain falls
-and the loop crosses over at 60 Hz, which makes the slow power-up the
-longest. The clock path's
-blocks are judged in CI (section 11.1 of the datasheet): the held Vr is
-within 0.16 % of Is/(fclk·Cs) and moves under 0.01 % over 40 to 60 % duty.
+The noise is .noise on the held pair, with the rail's own noise in it but
+not that of the switched capacitors, which ngspice cannot give. The tones
+check compares the half-power point below the 125 Hz gain of four 15 mV
+tones (125, 250, 375 and 2000 Hz over 14 to 30 ms, the clock started at
+10 ms on a settled held pair); it is the project's own row, at most 0.1 %
+apart. The same check at slow and fast is `make tones-check`
+(records/tones_check.txt). The cutoff moves by 1.8 % over the three
+corners, where the resistor mode's moves by 58 %, because Cs and the
+ladder's capacitors are the same MIM: the held Vr follows 1/Cs and Gm with
+it. The held pair sits 0.23 to 0.27 mV below VCM, and the held Vr within
+0.16 to 0.21 % of 2·Is/(fclk·Cs) with Is read at the SC nodes. The clock
+path's blocks are also judged in the resistor mode's configuration
+(section 11.1 of the datasheet). Over the crossings of the specification's
+ranges the cutoff stays within 247.3 to 253.4 Hz (records/crossings_clk.txt),
+and over 30 fixed-seed mismatch samples at tt it spreads 2.6 % sigma, 229.8
+to 259.8 Hz (records/mismatch_fc_clock.txt), against the project's aim of
+2 %, which stands in signoff/pending with the clock mode's recovery after
+clock and mode events.
 
 ## 4. Use
 
@@ -196,28 +201,58 @@ power) runs in both modes and prints its figures with:
     make typical
 
 It builds the layout and the Python environment first, then runs the
-resistor mode's three benches and the clock mode's three clocked benches
-side by side, about 19 minutes in all on 8 cores (the last run of `.ci/run`
-on a fresh clone, which runs it after `make test`; the whole of that run
-took 82 minutes). `make typical-resistor`
-and `make typical-clock` run one mode each.
+resistor mode's ac, step and power benches and the clock mode's ac and step
+benches on the held pair with the clock path's own bench. In the last run
+of `.ci/run` the two modes ran one after the other, 3.4 and 3.5 minutes on
+8 cores; they now run side by side. The clock mode's power comes from a
+clocked run that takes about 13 CPU-minutes, so it is left to `make test`.
+`make typical-resistor` and `make typical-clock` run one mode each.
 
-The test command runs the unit tests of the scripts and `signoff run`, whole,
-on each configuration in signoff/:
+The test command runs the unit tests of the scripts and `signoff run`,
+whole, on each configuration in signoff/, the clock mode's first:
 
     make test
 
-In the last run of `.ci/run` it took about 63 minutes on 8 cores, most of
-it in the resistor mode's 30 offset samples, while up to five other clocked
-runs shared the machine; the whole `.ci/run` took about 21 minutes before
-the clock path was added, and each ngspice run spends about 107 CPU-seconds
-expanding and parsing the netlist before its first time point (design notes,
-section 7.4). The clock path is judged there block by block. The clock mode's own configuration,
-sweeps/spar_ladder_clk.toml, runs every locked row on the clocked filter,
-which needs about 15 CPU-hours (about two hours with the 8 cores to
-itself), so it is run by `make signoff-clock`
-outside CI, and `make clock-benches` runs its main benches without the 30
-offset samples.
+In the last run of `.ci/run` on a fresh clone the clock mode's
+configuration took 32 minutes, the resistor mode's 34 and the drawn
+FDDTA's under one, and the whole `.ci/run` took 74 minutes, with a
+crossing and mismatch sweep of three single-threaded runs sharing the 8
+cores. The table below gives the CPU-minutes of each bench of the clock
+mode's configuration in that run, summed over its corners and samples. Each
+run is one ngspice thread, and its minutes are its wall time from its run
+folder's first file to its last; with up to eleven runs on the 8 cores
+they overstate the CPU time by up to a third.
+
+| Bench | Layer | Runs | CPU-minutes | Longest run (minutes) |
+|---|---|---|---|---|
+| offset | 1 and 2 | 30 | 134.2 | 8.3 |
+| startup | 3 | 6 | 52.2 | 10.1 |
+| model | 1 and 2 | 3 | 14.0 | 5.3 |
+| thd | 1 and 2 | 3 | 13.4 | 4.5 |
+| power (tones check) | 1 and 3 | 1 | 13.2 | 13.2 |
+| step | 1 and 2 | 1 | 7.7 | 7.7 |
+| loop | 1 and 2 | 3 | 5.4 | 2.1 |
+| ac | 1 and 2 | 3 | 2.5 | 0.9 |
+| clock_path | 1 | 3 | 1.2 | 0.6 |
+| noise | 1 and 2 | 1 | 0.7 | 0.7 |
+| Total | | 54 | 244.5 | |
+
+The resistor mode's configuration spent its CPU-minutes as below in the
+same run, and its three planted faults another 4.5 minutes of wall time.
+
+| Bench | Runs | CPU-minutes | Longest run (minutes) |
+|---|---|---|---|
+| offset | 30 | 158.6 | 6.8 |
+| startup | 6 | 18.0 | 4.8 |
+| thd | 3 | 17.6 | 6.2 |
+| model | 3 | 10.0 | 3.9 |
+| ac | 9 | 7.3 | 1.1 |
+| step | 1 | 5.6 | 5.6 |
+| power | 1 | 5.3 | 5.3 |
+| sc_ref_block | 3 | 3.7 | 1.3 |
+| loop | 3 | 3.1 | 1.2 |
+| fddta_block, phase_gen_block, ota5t_block, is_divider_block, noise | 40 | 3.0 | 0.6 |
+| Total | 99 | 232.2 | |
 
 `make test` builds the FDDTA's GDS first (`make layout`, into build/gds/;
 it is never committed). `make layout-image` redraws doc/img/fddta_layout.png
@@ -238,11 +273,10 @@ the command that made it:
 | `make input-cm` | input_cm.txt | DC gain against the source's common mode |
 | `make cutoff-attempts` | cutoff_attempt_1.txt to _3.txt | the three tuning-resistor attempts of the cutoff row |
 | `make model-thd` | model_thd.txt | THD of the model filter from 50 to 400 mVpp at each corner, with the transistors at 100 and 200 mVpp |
-| `make signoff-clock` | signoff_clk.txt | the clock mode's whole configuration |
-| `make clock-benches` | clock_benches.txt | the clock mode's ac, thd, loop, startup and model benches at tt, slow and fast, step, power and noise at tt |
+| `make tones-check` | tones_check.txt | the tones check of the held pair against the clocked filter at slow and fast |
 | `make clock-cases` | clock_cases.txt | clock-mode limit and mode-change cases: duty, clock frequency, late clock, clock gap, MODE both ways, slow ramp; `python3 scripts/clock_cases.py` with --cases, --corners and --benches runs a part, and --append adds its block to the record |
-| `make crossings-clock` | crossings_clk.txt | the clock mode's filter benches at the crossings |
-| `make mismatch-fc-clock` | mismatch_fc_clock.txt | the clock mode's cutoff over 30 samples at tt |
+| `make crossings-clock` | crossings_clk.txt | the clock mode's filter benches and clock path at the crossings |
+| `make mismatch-fc-clock` | mismatch_fc_clock.txt | the clock mode's cutoff over 30 samples at tt, each sample's clock path and held pair |
 
 `make venv` installs numpy, scipy and matplotlib (requirements.txt) into
 build/venv for the measurement package, the model bench and the plots;
@@ -258,9 +292,9 @@ runs and records/model_thd.txt.
 | layout/ | fddta.tcl, the Magic script that draws the FDDTA |
 | model/ | fddta.va, the Verilog-A FDDTA with the sinh transfer |
 | spar_measure/ | the measurement package: ngspice raw reader, -3 dB corner, DC gain and polarity, THD, worst over corners |
-| benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps; the clock mode's decks end in _clk, with clock.spice and clock_post.py |
-| signoff/ | the sign-off configurations (filter, drawn FDDTA), the locked limits and the pending list |
-| sweeps/ | the clock mode's configuration, and those of the crossing, supply-ripple, mismatch and clock-case sweeps, which add corners or benches to a filter's |
+| benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps; held.spice and held_pair.py put the filter decks on the clock path's held pair, clock_path.sp runs the clock path alone, and the clocked decks (startup_clk, tones, clock_events) use clock.spice and clock_post.py |
+| signoff/ | the sign-off configurations (filter in each mode, drawn FDDTA), the locked limits and the pending list |
+| sweeps/ | the crossing, supply-ripple, mismatch and clock-case configurations, which add corners or benches to a filter's |
 | scripts/ | the sweeps' drivers, the noise-contributor report, the cutoff attempts, the datasheet plots and the layout picture |
 | records/ | results of the runs too long for CI |
 | tests/ | unit tests, their cases and the planted faults |
