@@ -684,8 +684,9 @@ the clocked runs of section 11.3), while the held Vr moves under 0.01 %
 between 40 and 60 % duty (section 11.1). The held pair reads within
 0.01 % of the clocked filter at tt (tones check, four 15 mV tones read
 over 14 to 30 ms, the clock started at 10 ms on a settled held pair); the
-same check at slow and fast is recorded by `make tones-check`
-(records/tones_check.txt). The filter draws 0.478 uW from VDD at tt in
+same check reads +0.04 % at slow, and at fast both runs had not finished
+after 60 minutes and were stopped (`make tones-check`,
+records/tones_check.txt). The filter draws 0.478 uW from VDD at tt in
 clock mode, over whole clock periods of the clocked run, 0.16 uW less than
 in the resistor mode, since the R copies are off there. The noise is
 .noise on the held pair: it holds the rail's noise but not that of the

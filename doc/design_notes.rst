@@ -719,7 +719,10 @@ outputs of a run wander by some 10 uV against a 1 mV tone. With 5 mV tones
 over 14 to 30 ms the difference fell to 0.21 %, and two halves of one run
 still differed by 0.2 %. With 15 mV tones the halves of the held run agree
 within 0.06 % and those of the clocked run within 0.1 %, and the clocked
-run reads 0.09 % below the held one. The tones' own expansion lifts the
+run reads 0.09 % below the held one. In the final deck the check reads
++0.01 % at tt and +0.04 % at slow; at fast both runs, the held one too,
+had not finished after 60 minutes and were stopped (records/tones_check.txt),
+for a cause not yet found. The tones' own expansion lifts the
 corner by about 0.6 % at 15 mV, alike in both runs, so it cancels. ngspice
 with reltol = 1e-4 had not passed 0.6 ms of the 30 ms run in 15 minutes and
 was stopped.

@@ -175,7 +175,9 @@ check compares the half-power point below the 125 Hz gain of four 15 mV
 tones (125, 250, 375 and 2000 Hz over 14 to 30 ms, the clock started at
 10 ms on a settled held pair); it is the project's own row, at most 0.1 %
 apart. The same check at slow and fast is `make tones-check`
-(records/tones_check.txt). The cutoff moves by 1.8 % over the three
+(records/tones_check.txt): +0.04 % at slow, while both runs at fast had
+not finished after 60 minutes and were stopped, which stands in
+signoff/pending. The cutoff moves by 1.8 % over the three
 corners, where the resistor mode's moves by 58 %, because Cs and the
 ladder's capacitors are the same MIM: the held Vr follows 1/Cs and Gm with
 it. The held pair sits 0.23 to 0.27 mV below VCM, and the held Vr within
