@@ -204,9 +204,9 @@ power) runs in both modes and prints its figures with:
 
 It builds the layout and the Python environment first, then runs the
 resistor mode's ac, step and power benches and the clock mode's ac and step
-benches on the held pair with the clock path's own bench. In the last run
-of `.ci/run` the two modes ran one after the other, 3.4 and 3.5 minutes on
-8 cores; they now run side by side. The clock mode's power comes from a
+benches on the held pair with the clock path's own bench, both modes side
+by side, in 2.8 minutes on 8 cores (the last run of `.ci/run`, on a fresh
+clone of the commit that made them run side by side). The clock mode's power comes from a
 clocked run that takes about 13 CPU-minutes, so it is left to `make test`.
 `make typical-resistor` and `make typical-clock` run one mode each.
 
@@ -216,11 +216,14 @@ whole, on each configuration in signoff/, the clock mode's first:
     make test
 
 In the last run of `.ci/run` on a fresh clone the clock mode's
-configuration took 32 minutes, the resistor mode's 34 and the drawn
-FDDTA's under one, and the whole `.ci/run` took 74 minutes, with a
-crossing and mismatch sweep of three single-threaded runs sharing the 8
-cores. The table below gives the CPU-minutes of each bench of the clock
-mode's configuration in that run, summed over its corners and samples. Each
+configuration took 31 minutes, the resistor mode's 23 and the drawn
+FDDTA's under one, and the whole `.ci/run` took 59 minutes, with two
+clocked runs of `make tones-check` sharing the 8 cores for its first 40
+minutes. The run before it, on the commit that brought in the three
+layers, took 74 minutes (32 and 34 for the two filter configurations) with
+a crossing and mismatch sweep of three single-threaded runs beside it. The
+table below gives the CPU-minutes of each bench of the clock mode's
+configuration in that earlier run, summed over its corners and samples. Each
 run is one ngspice thread, and its minutes are its wall time from its run
 folder's first file to its last; with up to eleven runs on the 8 cores
 they overstate the CPU time by up to a third.
