@@ -540,8 +540,9 @@ The clock mode's own configuration runs the clock path once more as a
 whole, with the divider fed from the bias block's reference diode and the
 replica's twenty gates on the hold nodes (clock_path bench, 8 ms from the
 supply ramp). Its held pair is what the filter benches of section 11.2
-hold, and the table below gives it at each corner, Is being read at the SC
-nodes.
+hold. The table below gives it at each corner, Is being read at the SC
+nodes, from the clock_path bench of the clock mode's sign-off run named in
+section 11.2.
 
 .. list-table::
    :header-rows: 1
