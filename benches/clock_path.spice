@@ -9,11 +9,15 @@
 * The bias block holds the reference diode that the divider mirrors.
 * Its copies end on VCM.
 xbias iref  vcm   vcm   vcm  vcm  vcm  vcm  vdd  0  bias
-xisd  iref  isrc  isnk  vdd  0  is_divider
+xisd  iref  isrc  isnk  itimer  vdd  0  is_divider
 vist  isrc  stop  0
 visb  sbot  isnk  0
-xpgen clk mode p1 p1e p2 p2e ps psb modeh model vdd 0  phase_gen
-xsc   stop sbot vcm htop hbot p1 p1e p2 p2e ps psb 0  sc_ref
+xpgen clk mode sen p1 p1e p2 p2e ps psb sample enable vdd 0  phase_gen
+xsc   stop sbot vcm htop hbot p1 p1e p2 p2e ps psb lost 0  sc_ref
+
+* The start-up branch is taken as done (snode low), so the guard's
+* valid latch is set by its own count alone.
+xgrd  sample ps enable 0 itimer lost sen modeh model vdd 0  clock_guard
 
 * mode switches, as in tune_open
 xmct  htop  modeh gtop  0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -9,8 +9,11 @@
 * with vr and dcm the levels of the clock path's own clocked run. Since
 * Cs resets to VCM every period, the pair follows VCM through the SC
 * node's lag, (Cres + Cs)/(Cs fclk) with two reservoir plates on five
-* Cs plates, from 0 V at power-up as the SC nodes do.
-.subckt held clk mode vcm htop hbot vr dcm vdd params: mode=0 tlag={1.4/4096}
+* Cs plates, from 0 V at power-up as the SC nodes do. The clock guard's
+* valid latch, which a stopped clock never sets, is driven as a running
+* clock leaves it: cleared while the start-up branch runs (snode high),
+* set after.
+.subckt held clk mode vcm htop hbot vr dcm vdd snode valid params: mode=0 tlag={1.4/4096}
 rclk  clk   0     1k
 bm    m     0     v = mode*v(vdd)
 rm    m     mode  1k
@@ -23,4 +26,8 @@ bt    ht    0     v = v(lag) + v(dcm) + 0.5*v(vr)
 bb    hb    0     v = v(lag) + v(dcm) - 0.5*v(vr)
 rt    ht    htop  {mode > 0.5 ? 1 : 1e15}
 rb    hb    hbot  {mode > 0.5 ? 1 : 1e15}
+
+* valid latch
+bv    vl    0     v = mode*v(vdd)*u(0.5*v(vdd) - v(snode))
+rv    vl    valid {mode > 0.5 ? 1 : 1e15}
 .ends

@@ -60,7 +60,7 @@ xref10b  iref   iref   ref10  0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8  
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdut  iref isrc isnk vdd 0  is_divider
+xdut  iref isrc isnk itimer vdd 0  is_divider
 
 *----------------------------------------------------------------
 * Measurements

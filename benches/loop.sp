@@ -22,7 +22,7 @@ xsrc  vd   inp  inn  vcm  drive
 .param mode = 0 vr = 0 dcm = 0
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
-xref  clk  mode vcm xtune.htop xtune.hbot vr dcm vdd  held  mode={mode}
+xref  clk  mode vcm xtune.htop xtune.hbot vr dcm vdd xtune.snode xtune.xgrd.valid  held  mode={mode}
 
 *----------------------------------------------------------------
 * Device under test

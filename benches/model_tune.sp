@@ -21,7 +21,7 @@ iref  0    iref 100n
 .param mode = 0 vr = 0 dcm = 0
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
-xref  clk  mode vcm xtune.xopen.htop xtune.xopen.hbot vr dcm vdd  held  mode={mode}
+xref  clk  mode vcm xtune.xopen.htop xtune.xopen.hbot vr dcm vdd xtune.xopen.snode xtune.xopen.xgrd.valid  held  mode={mode}
 
 *----------------------------------------------------------------
 * Device under test

@@ -41,7 +41,8 @@ vmode mode  0  pwl(0 0 {tramp} {vdd} {tmfall} {vdd} {tmfall + tmode} 0
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdut  clk mode p1 p1e p2 p2e ps psb modeh model vdd 0  phase_gen
+* sen high: the clock guard's qualifier has its own bench
+xdut  clk mode vdd p1 p1e p2 p2e ps psb sample enable vdd 0  phase_gen
 
 * switch gates, four 0.42/0.15 on each phase
 xl1a  vcm p1   vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,15 +70,11 @@ xl7b  vcm psb  vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 
 xl7c  vcm psb  vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xl7d  vcm psb  vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* mode switch gates, four 1/0.5 on each
-xl8a  vcm modeh vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8b  vcm modeh vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8c  vcm modeh vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8d  vcm modeh vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9a  vcm model vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9b  vcm model vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9c  vcm model vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9d  vcm model vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the clock guard's gates on sample
+xl8a  vcm sample vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=1     ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl8b  vcm sample vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl8c  vcm sample vcm 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl8d  vdd sample vdd vdd sky130_fd_pr__pfet_01v8  w=0.42 l=0.5   ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 *----------------------------------------------------------------
 * Measurements
@@ -87,7 +84,7 @@ xl9d  vcm model vcm 0  sky130_fd_pr__nfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.
 * keeps a failing preset.
 .control
 set num_threads=1
-save clk mode p1 p1e p2 p2e ps psb modeh model i(vdd) vdd
+save clk mode p1 p1e p2 p2e ps psb i(vdd) vdd
 let mode_check = 0
 set points_per_cycle = 1e6
 set points_1ms = 1e6
@@ -269,29 +266,16 @@ let h2 = -1
 let h2e = -1
 let hs = -1
 let hsb = 10
-let hmh = 10
-let hml = -1
 meas tran h1  min v(p1)    from=$hold0 to=$hold1
 meas tran h1e min v(p1e)   from=$hold0 to=$hold1
 meas tran h2  min v(p2)    from=$hold0 to=$hold1
 meas tran h2e min v(p2e)   from=$hold0 to=$hold1
 meas tran hs  min v(ps)    from=$hold0 to=$hold1
 meas tran hsb max v(psb)   from=$hold0 to=$hold1
-meas tran hmh max v(modeh) from=$hold0 to=$hold1
-meas tran hml min v(model) from=$hold0 to=$hold1
 let held = min(h1, min(h1e, min(h2, min(h2e, hs)))) gt vhigh
-let held = held & hsb lt vlow & hmh lt vlow & hml gt vhigh
+let held = held & hsb lt vlow
 
-* mode outputs in clock mode, before the change
-let run0 = tclk0 + 2*period
-let run1 = tmfall - 1u
-set run0 = $&run0
-set run1 = $&run1
-let rmh = -1
-let rml = 10
-meas tran rmh min v(modeh) from=$run0 to=$run1
-meas tran rml max v(model) from=$run0 to=$run1
-let mode_check = held & rmh gt vhigh & rml lt vlow & resumed
+let mode_check = held & resumed
 
 echo "clk_duty = $&clk_duty"
 echo "nonoverlap_ns = $&nonoverlap_ns"

@@ -47,13 +47,15 @@ xcm5   cr    0    sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xpg   clk mode p1 p1e p2 p2e ps psb modeh model vdd 0  phase_gen
-xdut  stop sbot vcm htop hbot p1 p1e p2 p2e ps psb 0   sc_ref
+* the sample phase always allowed and the clamps off, as once the clock
+* guard has counted in
+xpg   clk mode vdd p1 p1e p2 p2e ps psb sample enable vdd 0  phase_gen
+xdut  stop sbot vcm htop hbot p1 p1e p2 p2e ps psb 0 0   sc_ref
 
 * Load: the mode switch and ten replica gates on each hold node, the
 * inverters' outputs held at VCM as the replica's are at balance
-xmt   htop modeh gt 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmb   hbot modeh gb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt   htop mode gt 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb   hbot mode gb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 vot   ot   0    {vcm}
 vob   ob   0    {vcm}
 xlt1  gt ot vddl 0  fddta_inv

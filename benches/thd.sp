@@ -29,7 +29,7 @@ xsrc  vd   inp  inn  vcm  drive
 .param mode = 0 vr = 0 dcm = 0
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
-xref  clk  mode vcm xdut.xtune.xopen.htop xdut.xtune.xopen.hbot vr dcm vdd  held  mode={mode}
+xref  clk  mode vcm xdut.xtune.xopen.htop xdut.xtune.xopen.hbot vr dcm vdd xdut.xtune.xopen.snode xdut.xtune.xopen.xgrd.valid  held  mode={mode}
 
 *----------------------------------------------------------------
 * Device under test

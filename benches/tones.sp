@@ -52,8 +52,9 @@ vlvl  lvl  0    1
 xmode mode lvl  vdd  mode_level
 
 * Preset: the hold nodes and the SC nodes pulled through 1 Ohm to
-* VCM + dcm +/- vr/2, for good on the held pair and until trelease
-* when clocked.
+* VCM + dcm +/- vr/2, and the clock guard's valid latch set once the
+* start-up branch is done, for good on the held pair and until
+* trelease when clocked.
 vkeep keep 0    pwl(0 1 {trelease} 1 {trelease + 10n} {1 - clocked})
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
@@ -63,6 +64,9 @@ bht   0    xdut.xtune.xopen.htop  i = v(keep)*(v(up) - v(xdut.xtune.xopen.htop))
 bhb   0    xdut.xtune.xopen.hbot  i = v(keep)*(v(dn) - v(xdut.xtune.xopen.hbot))
 bst   0    xdut.xtune.xopen.isrc  i = v(keep)*(v(up) - v(xdut.xtune.xopen.isrc))
 bsb   0    xdut.xtune.xopen.isnk  i = v(keep)*(v(dn) - v(xdut.xtune.xopen.isnk))
+
+* the clock guard's valid latch, as a running clock leaves it
+bval  0    xdut.xtune.xopen.xgrd.valid  i = v(keep)*(v(vdd)*u(0.5*v(vdd) - v(xdut.xtune.xopen.snode)) - v(xdut.xtune.xopen.xgrd.valid))
 
 *----------------------------------------------------------------
 * Device under test

@@ -1,7 +1,7 @@
 *---------------------------------------------------------------------
 * is_divider.spice  Reference current divided by 200 for the SC resistor
 *---------------------------------------------------------------------
-.subckt is_divider iref isrc isnk vdd vss
+.subckt is_divider iref isrc isnk itimer vdd vss
 
 * Each ratio is a count of identical parallel self-cascode units, because
 * a series string does not divide current exactly in this kit.
@@ -76,6 +76,10 @@ xsrcb    isrc   pgate  srcx   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=
 xfda     fdx    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8     w=5    l=20   ad=1.45  as=1.45  pd=10.58  ps=10.58
 xfdb     ngate  pgate  fdx    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
+* clock guard's timer, one unit
+xtma     tmx    pgate  vdd    vdd  sky130_fd_pr__pfet_01v8     w=5    l=20   ad=1.45  as=1.45  pd=10.58  ps=10.58
+xtmb     itimer pgate  tmx    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
 *---------------------------------------------------------------------
 * Sink pair, 1:1
 *---------------------------------------------------------------------
@@ -129,5 +133,6 @@ cw31     pd17   vss    1f
 cw32     pd18   vss    1f
 cw33     pd19   vss    1f
 cw34     pd20   vss    1f
+cw35     tmx    vss    1f
 
 .ends

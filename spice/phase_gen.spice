@@ -1,7 +1,7 @@
 *---------------------------------------------------------------------
 * phase_gen.spice  Switch phases for the clocked reference
 *---------------------------------------------------------------------
-.subckt phase_gen clk mode p1 p1e p2 p2e ps psb modeh model vdd vss
+.subckt phase_gen clk mode sen p1 p1e p2 p2e ps psb sample enable vdd vss
 
 * Logic devices are 0.42/0.15 nfets and 0.42/0.5 pfets. A 0.42/0.15 pfet
 * leaks 2 nA at fast.
@@ -32,12 +32,6 @@ xmodeb_p        modeb          mode        vdd            vdd  sky130_fd_pr__pfe
 xmodeb_n        modeb          mode        vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xenable_p       enable         modeb       vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
 xenable_n       enable         modeb       vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
-
-* 0.84/0.5 drives about four 1/0.5 mode-switch gates
-xmodeh_p        modeh          modeb       vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26
-xmodeh_n        modeh          modeb       vss            vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26
-xmodel_p        model          enable      vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26
-xmodel_n        model          enable      vss            vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26
 
 *---------------------------------------------------------------------
 * Sample one-shot
@@ -150,9 +144,11 @@ xresetlock_n    resetlock      resetlateb  vss            vss  sky130_fd_pr__nfe
 * Outputs
 *---------------------------------------------------------------------
 
-* ps drive, least size
-xsampleb_p      sampleb        sample      vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xsampleb_n      sampleb        sample      vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* ps drive, the sample pulse taken only while the clock guard allows it
+xsampleb_pa     sampleb        sample      vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xsampleb_pb     sampleb        sen         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xsampleb_na     sampleb        sample      sampleb_mid    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xsampleb_nb     sampleb_mid    sen         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * output NANDs, held high while MODE is low
 * least size for four 0.42/0.15 switch gates
@@ -191,8 +187,6 @@ cw3   clkb           vss  2f
 cw4   clki           vss  4f
 cw5   modeb          vss  2f
 cw6   enable         vss  5f
-cw7   modeh          vss  5f
-cw8   model          vss  5f
 cw9   ramp_s1        vss  1f
 cw10  ramp_s2        vss  1f
 cw11  ramp_s3        vss  1f
@@ -235,5 +229,6 @@ cw47  p1e            vss  3f
 cw48  p1             vss  3f
 cw49  ps             vss  3f
 cw51  psb            vss  3f
+cw52  sampleb_mid    vss  1f
 
 .ends

@@ -1,7 +1,7 @@
 *---------------------------------------------------------------------
 * sc_ref.spice  Switched-capacitor reference resistor about VCM
 *---------------------------------------------------------------------
-.subckt sc_ref stop sbot vcm htop hbot p1 p1e p2 p2e ps psb vss
+.subckt sc_ref stop sbot vcm htop hbot p1 p1e p2 p2e ps psb lost vss
 
 * Each half carries Is, so its node settles where the charge taken by Cs
 * in one connect phase equals Is/fclk. The value at the end of the
@@ -67,6 +67,18 @@ xs5b   sbot  ps    hbot  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.24 as
 xd5b   hbot  psb   hbot  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 xchb   hbot  vss   sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+
+*---------------------------------------------------------------------
+* Clamps
+*---------------------------------------------------------------------
+
+* While the clock is lost the SC nodes sit on VCM. Left alone they
+* integrate Is toward a rail, and the first sample after the clock
+* returns would put several times Vr on the hold.
+* 0.42/0.5: under 15 mV across it when off, so its leakage is mostly
+* the small drain junction's
+xclt   stop  lost  vcm   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclb   sbot  lost  vcm   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *---------------------------------------------------------------------
 * Wire load and MIM bottom plates, estimated until drawn

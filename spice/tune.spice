@@ -34,9 +34,14 @@ xrb  vcm  rbot vss  sky130_fd_pr__res_high_po w=1 l=460.6
 *----------------------------------------------------------------
 * Is = Iref/200 across the switched-capacitor pair gives the held
 * htop - hbot = Is/(fclk*Cs) on the replica's port 1.
-xisd  iref isrc isnk vdd vss  is_divider
-xpgen clk mode p1 p1e p2 p2e ps psb modeh model vdd vss  phase_gen
-xsc   isrc isnk vcm htop hbot p1 p1e p2 p2e ps psb vss  sc_ref
+xisd  iref isrc isnk itimer vdd vss  is_divider
+xpgen clk mode sen p1 p1e p2 p2e ps psb sample enable vdd vss  phase_gen
+xsc   isrc isnk vcm htop hbot p1 p1e p2 p2e ps psb lost vss  sc_ref
+
+* The SC nodes sit on VCM while the clock is lost, the sample phase
+* waits four periods after it returns, and the replica stays on the R
+* pair until the hold is valid.
+xgrd  sample ps enable snode itimer lost sen modeh model vdd vss  clock_guard
 
 *----------------------------------------------------------------
 * Mode selection
