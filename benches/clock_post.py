@@ -19,6 +19,7 @@ from spar_measure.errors import MeasureError, PolarityError
 
 FINAL_PERIODS  = 8
 POLARITY_DEG   = 90.0
+MOVING         = "vddl"
 
 # A tone that the deck does not apply still shows in the record, at up
 # to a few 1e-6 of the others with clock ripple on the node, and the
@@ -74,6 +75,8 @@ def parser():
     settle.add_argument("file")
     settle.add_argument("--period", type=spice_value, required=True)
     settle.add_argument("--tolerance", type=tolerance, nargs="+", required=True, metavar="NAME=V")
+    settle.add_argument("--event", type=spice_value, metavar="TIME",
+                        help=f"also print {MOVING}_move_mv, the largest move of {MOVING}'s period means after TIME")
     return main
 
 
@@ -191,7 +194,27 @@ def settle_figures(options):
         ends, means = clocked.running_mean(time, wave, options.period)
         settled.append(clocked.settle_time(ends, means, final, band, start=ends[0]))
         figures[f"{name}_final"] = final
-    return {"settle_ms": 1e3 * max(settled)} | figures
+    figures = {"settle_ms": 1e3 * max(settled)} | figures
+    if options.event is not None:
+        figures[f"{MOVING}_move_mv"] = 1e3 * move(time, vector(plot, MOVING), options.period, options.event)
+    return figures
+
+
+def move(time, wave, period, event):
+    """Largest departure of the period means after event from the mean of the period before it."""
+    if event - period < time[0] or event >= time[-1]:
+        raise MeasureError(f"event at {event:g} s leaves no period before it or no record after it "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    time, wave = clocked.record(time, wave)
+    before = clocked.window_mean(time, wave, event, period, 1)
+
+    # The mean of a kick peaks where the window's start meets the kick,
+    # one period after a point of the record, so those ends are taken too.
+    ends = np.union1d(time, time + period)
+    ends = ends[(ends > event) & (ends >= time[0] + period) & (ends <= time[-1])]
+    means = clocked.Integral(time, wave).mean(ends - period, ends)
+    departure = means - before
+    return float(departure[np.argmax(np.abs(departure))])
 
 
 #---------------------------------------------------------------------

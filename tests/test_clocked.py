@@ -603,5 +603,66 @@ class Settle(ClockPost):
                 self.assertFails("settle", *arguments)
 
 
+#---------------------------------------------------------------------
+# settle --event
+#---------------------------------------------------------------------
+# A rail that ngspice wrote (tests/cases/make_cases.sh): 1.3 V with a
+# square ripple of zero period mean, kicked at 5 ms by -50 mV that
+# decays with 1 ms.
+KICKED_RAIL  = os.path.join(ROOT, "tests", "cases", "kicked_rail_raw.bin")
+KICK_AT_S    = 5e-3
+KICK_V       = -0.05
+KICK_TAU_S   = 1e-3
+RAIL_ARGS    = ["--period", "244.140625u", "--tolerance", "vddl=1m"]
+
+
+def kick_mean(end):
+    # period mean of the kick over [end - P, end], once the window starts after it
+    spread = KICK_TAU_S / CLOCK_PERIOD * math.expm1(CLOCK_PERIOD / KICK_TAU_S)
+    return KICK_V * spread * math.exp(-(end - KICK_AT_S) / KICK_TAU_S)
+
+
+class RailMove(ClockPost):
+    def setUp(self):
+        super().setUp()
+        with open(KICKED_RAIL, "rb") as handle:
+            self.write("events.raw", handle.read())
+
+    def test_kick(self):
+        # The deepest mean is that of the first period after the kick.
+        expected = 1e3 * kick_mean(KICK_AT_S + CLOCK_PERIOD)
+        figures = self.figures("settle", "events.raw", *RAIL_ARGS, "--event", "5m")
+        self.assertEqual(list(figures), ["settle_ms", "vddl_final", "vddl_move_mv"])
+        self.assertAlmostEqual(figures["vddl_move_mv"] / expected, 1.0, delta=1e-3)
+        settle = KICK_AT_S + KICK_TAU_S * math.log(abs(kick_mean(KICK_AT_S)) / SETTLE_BAND)
+        self.assertAlmostEqual(figures["settle_ms"] / (1e3 * settle), 1.0, delta=2e-3)
+        self.assertAlmostEqual(figures["vddl_final"], 1.3, delta=1e-4)
+
+    def test_without_event(self):
+        plain = self.figures("settle", "events.raw", *RAIL_ARGS)
+        moved = self.figures("settle", "events.raw", *RAIL_ARGS, "--event", "5m")
+        self.assertEqual(list(plain), ["settle_ms", "vddl_final"])
+        for name, value in plain.items():
+            self.assertEqual(moved[name], value)
+
+    def test_counted_from_the_period_before(self):
+        # Any event before the kick sees the same move. From 7 ms the rail
+        # only recovers, so the move is the way back to 1.3 V, upward.
+        early = self.figures("settle", "events.raw", *RAIL_ARGS, "--event", "2m")
+        late = self.figures("settle", "events.raw", *RAIL_ARGS, "--event", "7m")
+        self.assertAlmostEqual(early["vddl_move_mv"] / (1e3 * kick_mean(KICK_AT_S + CLOCK_PERIOD)), 1.0, delta=1e-3)
+        self.assertAlmostEqual(late["vddl_move_mv"] / (-1e3 * kick_mean(7e-3)), 1.0, delta=5e-3)
+
+    def test_bad_events(self):
+        cases = {
+            "no period before": ["--event", "100u"],
+            "after the record": ["--event", "20m"],
+            "garbled time": ["--event", "5x"],
+        }
+        for where, extra in cases.items():
+            with self.subTest(where=where):
+                self.assertFails("settle", "events.raw", *RAIL_ARGS, *extra)
+
+
 if __name__ == "__main__":
     unittest.main()
