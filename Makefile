@@ -103,10 +103,14 @@ tones-check: layout venv
 	   $(TONES_SIM) 2>&1; echo "# exit status $$?"; } > records/tones_check.txt
 	@tail -3 records/tones_check.txt
 
-# clock-mode limit and mode-change cases at tt, slow and fast, recorded
-# in records/clock_cases.txt
+# clock-mode limit and mode-change cases, recorded in
+# records/clock_cases.txt: the clocked ones at tt, slow and fast, 615
+# simulated ms, about 140 CPU-minutes at tt's pace with two runs side by
+# side; the hold's droop at the three corners; duty and clock at tt
+CASE_JOBS ?= 2
+
 clock-cases: layout venv
-	python3 scripts/clock_cases.py
+	python3 scripts/clock_cases.py -j $(CASE_JOBS)
 
 .PHONY: crossings crossings-clock supply-ripple clock-cases tones-check
 
@@ -185,10 +189,15 @@ layout-image: layout
 
 # datasheet plots in doc/img/, from ac, noise and step runs under
 # build/plots/ and from records/model_thd.txt (make model-thd)
-.PHONY: plots
+.PHONY: plots plots-clock
 
 plots: layout venv
 	$(PYTHON) scripts/datasheet_plots.py
+
+# VDDL through the late clock and the clock gap at slow, in
+# doc/img/clock_events.png, from the runs of make clock-cases
+plots-clock: venv
+	$(PYTHON) scripts/datasheet_plots.py --clock-events slow
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 #---------------------------------------------------------------------
 # datasheet_plots.py  Plots of the datasheet from fresh runs
 #---------------------------------------------------------------------
+import argparse
 import csv
 import re
 import shlex
@@ -21,6 +22,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from spar_measure.clocked import running_mean  # noqa: E402
+from spar_measure.errors import MeasureError  # noqa: E402
 from spar_measure.raw import RawError, read  # noqa: E402
 
 #---------------------------------------------------------------------
@@ -40,6 +43,17 @@ FIGURE_IN   = (5.0, 3.2)
 DPI         = 100
 MAX_BYTES   = 60_000
 STEP_FROM_S = 20e-3
+
+# clock-event cases of scripts/clock_cases.py: run folder, label, event
+# times in ms
+CASE_RUNS   = "build/clock_cases"
+CLOCK_CASES = {
+    "late_clock": ("no clock until 10 ms", (10,)),
+    "clock_gap":  ("clock stopped from 15 to 20 ms", (15, 20)),
+}
+CLOCK_COLOURS = {"late_clock": "tab:purple", "clock_gap": "tab:orange"}
+CLOCK_PERIOD_S = 1 / 4096
+CLOCK_FROM_S   = 2e-3
 
 # bench: corners, raw file the deck writes, row whose figure labels the plot
 BENCHES = {
@@ -313,10 +327,67 @@ def plot_thd(curves):
     save(figure, "thd_amplitude.png")
 
 
+def case_command(corner):
+    return f"python3 scripts/clock_cases.py --cases {','.join(CLOCK_CASES)} --corners {corner}"
+
+
+def case_vectors(case, corner):
+    """Time and VDDL of a case's run, from the raw file that its deck wrote."""
+    base = ROOT / CASE_RUNS / case / corner / "spec" / "clock_events"
+    paths = sorted(base.glob(f"{corner}*/events.raw"))
+    if len(paths) != 1:
+        found = "none" if not paths else f"{len(paths)} runs"
+        raise PlotError(f"{base.relative_to(ROOT)} holds {found}, not one run: run {case_command(corner)} first")
+    try:
+        raw = read(paths[0])
+    except RawError as error:
+        raise PlotError(str(error)) from None
+    # ngspice names a written vector v(vddl) where it shares a node's name
+    name = next((key for key in ("vddl", "v(vddl)") if key in raw.vectors), None)
+    if name is None:
+        raise PlotError(f"{paths[0].relative_to(ROOT)} has no vector vddl")
+    return real(raw.vectors["time"], "time"), real(raw.vectors[name], "vddl")
+
+
+def plot_clock_events(corner):
+    figure, axes = new_figure(f"VDDL through a late clock and a clock gap at {corner}, one-period means",
+                              case_command(corner))
+    for case, (label, events) in CLOCK_CASES.items():
+        time, vddl = case_vectors(case, corner)
+        try:
+            ends, means = running_mean(time, vddl, CLOCK_PERIOD_S)
+        except MeasureError as error:
+            raise PlotError(f"{case} at {corner}: {error}") from None
+        shown = ends >= CLOCK_FROM_S
+        axes.plot(1e3 * ends[shown], means[shown], color=CLOCK_COLOURS[case], linewidth=1.1, label=label)
+        for event in events:
+            axes.axvline(event, color=CLOCK_COLOURS[case], linewidth=0.6, linestyle=":")
+
+    # the supply ramp is left out, so that the moves at the events show
+    axes.set_xlim(1e3 * CLOCK_FROM_S, 1e3 * ends[-1])
+    axes.set_xlabel("Time from the supply ramp (ms)", fontsize=8)
+    axes.set_ylabel("VDDL (V)", fontsize=8)
+    axes.legend(fontsize=7, loc="best")
+    save(figure, "clock_events.png")
+
+
 #---------------------------------------------------------------------
 # Main
 #---------------------------------------------------------------------
 def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots.")
+    parser.add_argument("--clock-events", metavar="CORNER", nargs="?", const="slow",
+                        help="draw only VDDL through the late clock and the clock gap, from their case runs "
+                             "(default corner slow)")
+    options = parser.parse_args()
+
+    # The case runs take about an hour at one corner, so this plot has
+    # its own target and never starts them.
+    if options.clock_events:
+        IMAGES.mkdir(parents=True, exist_ok=True)
+        plot_clock_events(options.clock_events)
+        return
+
     # The record is read first, so that a missing one stops the target
     # before the runs.
     curves = read_thd_record()
