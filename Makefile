@@ -130,6 +130,13 @@ $(addprefix mismatch-,$(MISMATCH_SWEEPS)): layout venv
 # held-pair filter of each sample
 mismatch-fc-clock: mismatch-fc_clock
 
+# each device group's share of that spread, rerun on the sweep's first
+# samples and added to its record; the ac reruns take about a minute each
+SHARE_SAMPLES ?= 6
+.PHONY: mismatch-fc_clock-shares
+mismatch-fc_clock-shares: layout venv
+	python3 scripts/mismatch_shares.py --samples $(SHARE_SAMPLES) --jobs 2
+
 # Verilog-A FDDTA model
 # OpenVAF compiles for the host's own CPU unless a target is given.
 MODEL_OSDI := build/model/fddta.osdi

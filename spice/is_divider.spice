@@ -16,8 +16,9 @@
 *---------------------------------------------------------------------
 
 * one unit of the reference diode, 10 nA into the PMOS diode
-* same 5/20 under 20/4 unit as the diode in bias.spice
-xcpa     cpx    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=5    l=20   ad=1.45  as=1.45  pd=10.58  ps=10.58
+* same unit as the diode in bias.spice, two 10/20 under 20/4
+xcpa1    cpxs   iref   vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=20   ad=2.9   as=2.9   pd=20.58  ps=20.58
+xcpa2    cpx    iref   cpxs   vss  sky130_fd_pr__nfet_01v8     w=10   l=20   ad=2.9   as=2.9   pd=20.58  ps=20.58
 xcpb     pgate  iref   cpx    vss  sky130_fd_pr__nfet_01v8     w=20   l=4    ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 *---------------------------------------------------------------------
@@ -129,5 +130,6 @@ cw31     pd17   vss    1f
 cw32     pd18   vss    1f
 cw33     pd19   vss    1f
 cw34     pd20   vss    1f
+cw35     cpxs   vss    1f
 
 .ends
