@@ -47,7 +47,10 @@ xmode mode  lvl  vdd  mode_level
 * is their difference over the stop, negative when Vr shrinks. The
 * common mode's move is given too, since Gm follows port 1's common
 * mode at 0.25 %/mV.
-.option klu
+* ngspice's default gmin of 1e-12 S across every junction alone drains
+* each hold node by about 0.5 pA, 0.44 mV/ms at any temperature, far
+* above the devices' own leakage, so gmin is cut to 1e-15 S here.
+.option klu gmin=1e-15
 .control
 set num_threads=1
 save htop hbot vcm stop sbot

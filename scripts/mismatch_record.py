@@ -112,8 +112,10 @@ SWEEPS = {
                  Figure("vcm_v", "VCM (V)", "{:.4f}"),
                  Figure("vddl_v", "VDDL (V)", "{:.4f}")),
         summary=("fc_hz", "dc_gain_db", "stopband_db", "vcm_error_mv", "vcm_v", "vddl_v"),
-        method=("The kit's mismatch section varies neither the res_high_po sheet nor the MIM density, "
-                "so these samples give only the tuning part of the cutoff spread (replica, mirrors, "
+        method=("The kit's mismatch switch varies each device's own resistance and capacitance, a "
+                "local term that shrinks with its area, but not the global sheet resistance of "
+                "res_high_po or the MIM capacitance per area, which move only with the corners. "
+                "These samples therefore give only the tuning part of the cutoff spread (replica, mirrors, "
                 "R feed copies, VCM bank and error OTA). The R*C corner terms come from the nominal "
                 "runs at slow and fast below, and add to it. The ac_vcm bench makes the ac bench's "
                 "AC measurement and adds the VCM probes of the vcm sweep."),
