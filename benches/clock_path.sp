@@ -46,14 +46,15 @@ xmode mode  lvl  vdd  mode_level
 .option klu
 .control
 set num_threads=1
-save htop hbot vcm vist#branch visb#branch vcr#branch
+save htop hbot vcm xgrd.valid vist#branch visb#branch vcr#branch
 let per = 1/4096
 let tend = 8m
 let tfrom = tend - 8*per
 tran 2u $&tend 0 20u uic
 let vr = v(htop) - v(hbot)
 let dcm = 0.5*(v(htop) + v(hbot)) - v(vcm)
-write clock_path.raw vr dcm
+let valid = v(xgrd.valid)
+write clock_path.raw vr dcm valid
 meas tran vrend avg vr from=$&tfrom to=$&tend
 meas tran dcmend avg dcm from=$&tfrom to=$&tend
 meas tran istop avg vist#branch from=$&tfrom to=$&tend

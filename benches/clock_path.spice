@@ -19,7 +19,9 @@ xsc   stop sbot vcm htop hbot p1 p1e p2 p2e ps psb lost 0  sc_ref
 * valid latch is set by its own count alone.
 xgrd  sample ps enable 0 itimer lost sen modeh model vdd 0  clock_guard
 
-* mode switches, as in tune_open
+* mode switches, as in tune_open, the R pair taken as VCM
+xmrt  vcm   model gtop  0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrb  vcm   model gbot  0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmct  htop  modeh gtop  0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmcb  hbot  modeh gbot  0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw12  gtop  0  20f

@@ -12,8 +12,9 @@
 * Cs plates, from 0 V at power-up as the SC nodes do. The clock guard's
 * valid latch, which a stopped clock never sets, is driven as a running
 * clock leaves it: cleared while the start-up branch runs (snode high),
-* set after.
-.subckt held clk mode vcm htop hbot vr dcm vdd snode valid params: mode=0 tlag={1.4/4096}
+* set after, and not before tvalid, when the clock path's own latch was
+* set in its power-up run.
+.subckt held clk mode vcm htop hbot vr dcm vdd snode valid params: mode=0 tlag={1.4/4096} tvalid=0
 rclk  clk   0     1k
 bm    m     0     v = mode*v(vdd)
 rm    m     mode  1k
@@ -28,6 +29,6 @@ rt    ht    htop  {mode > 0.5 ? 1 : 1e15}
 rb    hb    hbot  {mode > 0.5 ? 1 : 1e15}
 
 * valid latch
-bv    vl    0     v = mode*v(vdd)*u(0.5*v(vdd) - v(snode))
+bv    vl    0     v = mode*v(vdd)*u(0.5*v(vdd) - v(snode))*u(time - tvalid)
 rv    vl    valid {mode > 0.5 ? 1 : 1e15}
 .ends

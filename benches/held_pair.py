@@ -70,6 +70,13 @@ def clock_path_levels(runner):
         levels[name] = clocked.window_mean(time, wave, time[-1], PERIOD_S, FINAL_PERIODS)
     levels["vr_wave"] = np.real(np.asarray(vector(plot, "vr")))
     levels["vr_error_pct"] = run.figures()["vr_error_pct"]
+
+    # when the clock guard's latch let the replica onto the hold
+    valid = np.real(np.asarray(vector(plot, "valid")))
+    risen = np.flatnonzero(valid > 0.5 * valid[-1])
+    if valid[-1] < 0.5 * np.max(valid) or not risen.size or risen[0] == 0:
+        raise MeasureError("clock path's hold never turned valid")
+    levels["tvalid"] = float(time[risen[0]])
     return levels
 
 
@@ -104,7 +111,10 @@ def filter_bench(runner, deck, wave):
     """A filter deck with MODE high on the held pair; its own figures and the pair's."""
     levels = clock_path_levels(runner)
     hold = hold_params(levels)
-    elements = wave_elements(levels) if wave else None
+    elements = None
+    if wave:
+        elements = wave_elements(levels)
+        hold["tvalid"] = levels["tvalid"]
     figures = runner.run(deck, Path(deck).stem, elements, **bench_params(), **hold).figures()
     return figures | hold_figures(hold)
 

@@ -18,10 +18,10 @@ vdd   vdd  0    pwl(0 0 100u {vdd})
 iref  0    iref 100n
 
 * resistor mode, or the clock mode on a held pair
-.param mode = 0 vr = 0 dcm = 0
+.param mode = 0 vr = 0 dcm = 0 tvalid = 0
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
-xref  clk  mode vcm xtune.xopen.htop xtune.xopen.hbot vr dcm vdd xtune.xopen.snode xtune.xopen.xgrd.valid  held  mode={mode}
+xref  clk  mode vcm xtune.xopen.htop xtune.xopen.hbot vr dcm vdd xtune.xopen.snode xtune.xopen.xgrd.valid  held  mode={mode} tvalid={tvalid}
 
 *----------------------------------------------------------------
 * Device under test

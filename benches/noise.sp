@@ -20,10 +20,10 @@ vin   vd   0    dc 0 ac 1
 xsrc  vd   inp  inn  vcm  drive
 
 * resistor mode, or the clock mode on a held pair
-.param mode = 0 vr = 0 dcm = 0
+.param mode = 0 vr = 0 dcm = 0 tvalid = 0
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
-xref  clk  mode vcm xdut.xtune.xopen.htop xdut.xtune.xopen.hbot vr dcm vdd xdut.xtune.xopen.snode xdut.xtune.xopen.xgrd.valid  held  mode={mode}
+xref  clk  mode vcm xdut.xtune.xopen.htop xdut.xtune.xopen.hbot vr dcm vdd xdut.xtune.xopen.snode xdut.xtune.xopen.xgrd.valid  held  mode={mode} tvalid={tvalid}
 
 *----------------------------------------------------------------
 * Device under test

@@ -466,6 +466,17 @@ R copies are cut off at their outputs. With MODE low every switch of the SC
 pair is held closed, which parks both halves and the hold nodes on VCM, and
 the clock may be absent.
 
+A clock guard watches the sample pulses. After about 2.5 clock periods
+without one the clock counts as lost, and both SC nodes are clamped to VCM
+so that they cannot run toward a rail. When the clock returns, the sample
+phase stays off for four or five periods while the SC nodes settle again,
+and the hold keeps its last level meanwhile. At power-up, after MODE rises
+and after a late first clock, the replica stays on the R pair, with the R
+copies on, until the hold has taken three or four samples. A clock lost
+while the hold is valid leaves the replica on the hold, whose level then
+droops by under 1 uV/ms from the devices' own leakage (hold_droop bench at
+fast, with the simulator's gmin cut to 1e-15 S).
+
 11.1 Clock path
 ---------------
 

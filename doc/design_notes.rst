@@ -741,3 +741,144 @@ after the ramp, and 2 of 2 samples at slow read latched. The pair now
 follows the filter's VCM through the SC node's lag from 0 V, as the SC
 nodes do, with dcm at its settled value and vr as the clock path's
 power-up wave, and 3 of 3 samples read unlatched (offset bench at slow).
+
+7.10 Clock loss and return
+--------------------------
+
+Without a clock the phase generator rests in reset, the SC nodes keep
+integrating Is on their reservoirs, and the first sample after the clock
+returns put about seven times Vr on the hold. A late clock at tt settled
+17.2 ms after it started and moved VDDL by -146 mV, and the 5 ms stop at
+fast moved the held Vr by +3.6 % and its common mode by -2.9 mV (make
+clock-cases at tt and the hold_droop bench at fast on commit e9bdacc,
+before the clock guard). The clock guard (spice/clock_guard.spice) now does three things.
+A timer, emptied by every sample pulse and refilled by a 0.5 nA unit of the
+Is divider, flags the clock as lost after about 2.5 quiet periods and
+clamps both SC nodes to VCM. A count node, reset while the clock is lost or
+MODE is low and shared with a small bucket at each sample pulse, releases
+the sample phase four or five periods after the clock returns, so the SC
+nodes are near their level again before the hold sees them. A second count
+of the samples that reach the hold sets a latch, which keeps the replica on
+the R pair until the hold has taken three or four samples. The latch holds
+through a lost clock, so a gap leaves the replica on its hold, and it is
+cleared while MODE is low and while the start-up branch runs.
+
+The first cut had one count node and a second receiver with a low
+threshold for the latch. The receivers' thresholds sit 0.1 V apart at tt,
+so the latch was set one period after the sample phase was released, on
+an almost empty hold. The second counter fixed it. On the guard's block
+bench (clock_guard_block at tt, slow and fast) the loss is flagged 2.54,
+2.63 and 2.52 periods after the last pulse, the first sample comes 4, 5
+and 4 periods after the clock returns, the hold turns valid 4, 4 and 3
+periods after that, and the guard draws 1.1, 1.0 and 4.0 nW, its timer
+current included.
+
+7.11 A latch flipped by the solver
+----------------------------------
+
+With 0.42/0.5 pfets in its cross-coupled pair, the valid latch flipped at
+a clock edge with none of its inputs moving, in the guard's block bench at
+ngspice's default tolerances (trapezoidal rule, reltol 1e-3). The same
+deck with gear integration, or with reltol 1e-4, kept the latch cleared
+until the count was done, and extra capacitance on either latch node alone
+did not stop the flip. With the cross-coupled pfets at 0.42/2 the latch
+holds at the default tolerances at all three corners, and the block bench
+runs at those tolerances so that a flip would show there first.
+
+7.12 Droop of the hold and gmin
+-------------------------------
+
+With the SC nodes clamped, a 5 ms stop at slow and at fast still moved the
+hold pair's common mode by -2.1 and -2.2 mV and Vr by -0.4 % (hold_droop
+bench), at the same rate at 0 and at 70 C. The rate is that of ngspice's
+gmin of 1e-12 S across each junction on the hold nodes. Rerun at a gmin of
+1e-15 S the droop fell to 0.15 and 0.31 uV/ms of Vr at slow and fast, and
+the common mode moved -0.36 mV at fast, the junctions' own leakage at
+70 C. The droop bench now runs at that gmin. The filter's clocked benches
+keep the default, so their clock-gap case carries the larger droop.
+
+7.13 Power-up from a 10 ms ramp
+-------------------------------
+
+The project aims at a settled filter 16 ms after the start of a 10 ms
+supply ramp. In clock mode the slow corner settled at 18.9 ms with the
+clock guard in, as without it (startup bench of the clock configuration
+at slow with --at tramp=10m). The OTA's 40 pF returns to VDD, so during
+the ramp the pass gate rides up with the supply while the OTA pulls it
+down at 2 nA, about 50 mV/ms. VDDL trails VDD by 0.46 V at the end of the
+ramp and then overshoots its final level by 5 mV, which the loop, crossing
+over near 50 Hz at slow where the pass device works in triode with
+0.18 V across it, removes in about 7 ms.
+
+Attempts:
+
+1. The clock guard alone, the replica on the R pair until the hold is
+   valid: 18.9 ms at slow.
+2. The pass device at 1.68/12 instead of 0.84/12, twice the W/L: 16.16 ms
+   at slow, the overshoot 14 mV but gone three times as fast; the loop's
+   margin at fast fell from 57.3 to 51.6 degrees (loop bench of the clock
+   configuration), closer to the 45 degree row at the cold fast crossing,
+   which read 51.7 degrees before.
+3. The pass device at 0.84/6, the same W/L with a quarter of the gate
+   area: 16.16 ms at slow and 51.7 degrees at fast, so the margin is lost
+   to the higher gain, not to the gate's capacitance.
+
+None meets 16 ms, so the pass device stays at 0.84/12 and the target
+stands in signoff/pending. A mend has to keep the pass gate from riding
+the supply, for example by a start-up pull-down that holds while the OTA
+is saturated, and was not built.
+
+7.14 Matching in clock mode
+---------------------------
+
+Over 30 samples at tt the clock mode's cutoff spread 2.6 % sigma, against
+the project's aim of 2 %, with the held Vr at 1.3 %. The kit's mismatch is
+a threshold shift divided by the square root of each device's area and
+multiplier (mult), and mult enters nothing else in the kit's MOSFET and
+MIM models, so a large mult on a device switches its mismatch off. Runs of
+the bias block and the Is divider alone, with one group's mismatch on,
+gave the first divider stage 0.81 %, the single-unit source 0.74 %, the
+sink feed 0.51 % and the k:1 copy 0.61 % (40 seeds a group, DC deck).
+
+Attempts:
+
+1. Every divider unit at four times its area: the PMOS diode's gate then
+   carries about 70 pF, which 10 nA could not settle in the clock path's
+   8 ms run (the held Vr still moved 5.3 mV over its last eight periods at
+   every corner), so the held-pair benches refused it.
+2. The long device of every matched NMOS unit in the bias block, and the
+   divider's first stage, as two 10/20 in series instead of one 5/20, the
+   W/L unchanged: the first stage fell to 0.40 %, the k:1 copy to 0.41 %
+   and the held Vr to 0.85 %, and the cutoff to 2.48 % sigma (30 samples,
+   make mismatch-fc_clock on commit da59ca3). What remains comes mostly
+   from the replica: two samples with only the replica's mismatch on, at
+   the nominal Vr, read 252.1 and 245.6 Hz.
+3. Twenty replica FDDTAs with k = 5 instead of ten with k = 10, so that
+   their offsets average over twice as many: the hold's gate load doubles,
+   so the clock path needed 12 ms to settle, and the loop's margin at fast
+   fell to 38.6 degrees (loop bench of the clock configuration), under the
+   45 degree row. It was not kept.
+
+The circuit keeps attempt 2, and the 2 % aim stands in signoff/pending with
+the record's figure. A column in the bias block's wire loads once lost its
+space before the node name during attempt 2 (cw77 joined to its node), and
+ngspice dropped the line with a warning, which voided the held_vr and
+held_common rows until it was mended.
+
+7.15 The held pair behind the clock guard
+-----------------------------------------
+
+The filter benches on a held pair stop the clock, so the guard's latch
+never sets there and the replica would stay on the R pair. The bench's
+held pair therefore drives the latch's node through 1 Ohm as a running
+clock leaves it: cleared while the start-up branch runs and set after it,
+and for the offset bench's power-up, not before the time at which the
+clock path's own latch was set in that sample's run. The clock path's
+bench first had the hold switches without the R-side switches beside
+them, so the replica gates floated near 0 V until the hold turned valid
+and then took about 30 mV off the hold pair's common mode. At slow the
+pair was still moving 11.8 uV over the last 16 periods of the 8 ms run,
+and the held-pair ac bench refused it (nominal slow run of make
+mismatch-fc_clock on commit fe88d6c). With the R-side switches in the
+bench, holding the gates on VCM as the R pair holds them in the product,
+the kick is gone.

@@ -43,6 +43,7 @@ class Case:
     corners: tuple = CORNERS
     last_event_ms: float = 0.0
     clock_return: str = ""
+    judges_move: bool = True
     cpu_minutes: float = 1.0
     reference: str = ""
     clock_change_pct: float = 0.0
@@ -54,7 +55,8 @@ class Case:
 # about 35 CPU-seconds a clocked millisecond of the whole filter
 CASES = [
     Case("late_clock", "no clock at power-up, the clock starts at 10 ms", ["clock_events"],
-         {"clock_on": "10m", "tend": "40m"}, last_event_ms=10.0, clock_return="clock_on", cpu_minutes=23),
+         {"clock_on": "10m", "tend": "40m"}, last_event_ms=10.0, clock_return="clock_on", judges_move=False,
+         cpu_minutes=23),
     Case("clock_gap", "the clock stops at 15 ms and returns at 20 ms", ["clock_events"],
          {"clock_off": "15m", "clock_back": "20m", "tend": "45m"}, last_event_ms=20.0, clock_return="clock_back",
          cpu_minutes=26),
@@ -286,6 +288,11 @@ def run_lines(run, nominal, verdicts):
             if move is None:
                 lines.append(f"        vddl_move_mv: none, {source}")
                 verdicts.append((where, "no VDDL move", False))
+            elif not case.judges_move:
+                lines.append(f"        vddl_move_mv={move:.3f} (change of reference, not judged)")
+                lines.append(f"          from  {source}")
+                verdicts.append((where, f"VDDL moved {move:+.2f} mV from the resistor mode's rail "
+                                        f"to the clock mode's", None))
             else:
                 meets = abs(move) < MOVE_MV
                 lines.append(f"        vddl_move_mv={move:.3f} {'meets' if meets else 'MISSES'}")
@@ -345,7 +352,7 @@ HEADER = [
 TERMS = f"""\
 The project's targets, tighter than the specification's 20 ms:
   settling     within {SETTLE_MS:g} ms of the case's last event
-  VDDL         moves under {MOVE_MV:g} mV when the clock returns (late_clock, clock_gap)
+  VDDL         moves under {MOVE_MV:g} mV when the clock returns (clock_gap)
   10 ms ramp   settled within {SETTLE_MS:g} ms of the ramp's start (slow_ramp)
   duty         40 and 60 % move the cutoff under {DUTY_PCT:g} % from clock_nominal
 
@@ -358,7 +365,11 @@ one-period mean, once the clock is enabled again, from its mean over the
 period just before, with its sign. The move is counted from the rail's level
 when the clock returns, so that a kick shows at its full size whatever the
 final level, and a change of reference between the two levels counts in it
-too. fc_hz comes from the held pair with the clock path run at the case's
+too. A late first clock finds the replica on the R pair, which it keeps
+until the hold is valid, so the late clock's move is the step from the
+resistor mode's rail to the clock mode's. It is printed, and not judged
+against the target, which is about a kick at the clock's return.
+fc_hz comes from the held pair with the clock path run at the case's
 settings, at tt only. The hold's droop is the change of the held Vr from its
 mean over the eight periods before the clock stops to its mean over the stop's
 last period, per millisecond of the stop and in % of Vr, positive when Vr

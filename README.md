@@ -279,9 +279,10 @@ the command that made it:
 | `make cutoff-attempts` | cutoff_attempt_1.txt to _3.txt | the three tuning-resistor attempts of the cutoff row |
 | `make model-thd` | model_thd.txt | THD of the model filter from 50 to 400 mVpp at each corner, with the transistors at 100 and 200 mVpp |
 | `make tones-check` | tones_check.txt | the tones check of the held pair against the clocked filter at slow and fast |
-| `make clock-cases` | clock_cases.txt | clock-mode limit and mode-change cases: duty, clock frequency, late clock, clock gap, MODE both ways, slow ramp; `python3 scripts/clock_cases.py` with --cases, --corners and --benches runs a part, and --append adds its block to the record |
+| `make clock-cases` | clock_cases.txt | clock-mode limit and mode-change cases at tt, slow and fast (late clock, clock gap, MODE falling, MODE both ways, 10 ms ramp, the hold's droop over a 5 ms stop) and at tt (duty, clock frequency), longest first on `CASE_JOBS` cores; `python3 scripts/clock_cases.py` with --cases and --corners runs a part, --list prints the runs and --append adds its block to the record |
 | `make crossings-clock` | crossings_clk.txt | the clock mode's filter benches and clock path at the crossings |
 | `make mismatch-fc-clock` | mismatch_fc_clock.txt | the clock mode's cutoff over 30 samples at tt, each sample's clock path and held pair |
+| `make mismatch-fc_clock-shares` | mismatch_fc_clock.txt | each device group's share of that spread, from reruns of the first samples with only that group's mismatch on |
 
 `make venv` installs numpy, scipy and matplotlib (requirements.txt) into
 build/venv for the measurement package, the model bench and the plots;
