@@ -17,6 +17,7 @@
 .param vcm   = {vdd < 1.7 ? 0.521 : (vdd > 1.9 ? 0.410 : 0.469)}
 .param vddl  = {vdd < 1.7 ? 1.441 : (vdd > 1.9 ? 1.205 : 1.347)}
 .param fclk  = 4096
+.csparam fclk = {fclk}
 .param duty  = 0.5
 .param tedge = 100n
 .param tramp = 100u
@@ -47,7 +48,7 @@ xmode mode  lvl  vdd  mode_level
 .control
 set num_threads=1
 save htop hbot vcm xgrd.valid vist#branch visb#branch vcr#branch
-let per = 1/4096
+let per = 1/fclk
 let tend = 8m
 let tfrom = tend - 8*per
 tran 2u $&tend 0 20u uic
@@ -62,7 +63,7 @@ meas tran isbot avg visb#branch from=$&tfrom to=$&tend
 meas tran icr avg vcr#branch from=2m to=8m
 let cs = -icr/100
 let is = 0.5*(istop + isbot)
-let ideal = 2*is/(4096*cs)
+let ideal = 2*is/(fclk*cs)
 let err = 100*(vrend/ideal - 1)
 let vr_mv = 1000*vrend
 let dcm_mv = 1000*dcmend
