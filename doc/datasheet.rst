@@ -214,8 +214,10 @@ the slow and fast corners, a spread of 1.6:1 against the row's 1.5:1, so
 the cutoff misses its row at slow and fast without trim. The spread is
 given below as its parts: the nominal corners, the crossings of the
 specification's ranges, and the tuning term from mismatch, which the kit's
-mismatch section leaves apart from R·C because it varies neither the
-resistor's sheet nor the MIM density.
+mismatch switch leaves apart from R·C: it varies each device's own
+resistance and capacitance, a local term that shrinks with its area, but
+not the global sheet resistance of res_high_po or the MIM capacitance per
+area, which move only with the corners.
 
 The crossings come from make crossings (records/crossings.txt), one run a
 case with no mismatch.
@@ -267,16 +269,16 @@ The mismatch terms come from 30 fixed-seed samples each (make mismatch).
      - Sigma
      - Run
    * - Tuning at tt
-     - 240.1
-     - 5.3 Hz (2.2 %)
+     - 239.0
+     - 5.8 Hz (2.45 %)
      - records/mismatch_fc.txt
    * - Tuning at slow
      - 193.4
      - 4.0 Hz (2.1 %)
      - records/mismatch_vcm.txt
 
-The nominal corners widened by three sigma of the tuning term span 180.6
-to 325.8 Hz. Three attempts with other resistors of the kit are recorded in
+The nominal corners widened by three sigma of the tuning term span 179.1
+to 327.9 Hz. Three attempts with other resistors of the kit are recorded in
 the design notes (section 4); none holds the row over the full ranges.
 
 6. Supply rejection
@@ -737,47 +739,96 @@ stays within 247.3 to 253.4 Hz (fast at 0 C and slow at 70 C), the loop's
 margin is 51.7 degrees or more (fast at 0 C) and power-up settles within
 14.9 ms (records/crossings_clk.txt, make crossings-clock: the held-pair
 benches, the clock path and the clocked startup bench with its 100 us
-ramp). Over 30 fixed-seed mismatch samples at tt, each with its own clock
-path and held pair, the cutoff spreads 2.6 % sigma about 249.9 Hz, from
-229.8 to 259.8 Hz, and the held Vr 1.3 % sigma (records/mismatch_fc_clock.txt,
-make mismatch-fc-clock). The kit's mismatch section varies each device's
-local terms but not the sheet values of res_high_po and MIM, which do not
-enter the clock mode's cutoff except through Cs against the ladder's
-capacitors. The spread misses the project's aim of 2 % sigma and stands in
-signoff/pending.
+ramp, run before the clock guard and the bias block's larger units were
+added and not run again since). Over 30 fixed-seed mismatch samples at tt, each with its own clock
+path and held pair, the cutoff spreads 2.20 % sigma about 248.2 Hz, from
+238.2 to 257.3 Hz, and the held Vr 0.86 % sigma (records/mismatch_fc_clock.txt,
+make mismatch-fc-clock). The same kind of sweep spreads the resistor
+mode's cutoff 2.45 % sigma about 239.0 Hz (records/mismatch_fc.txt), to
+which the resistor's own corners add. The kit varies each device's local
+resistance and capacitance but not the global sheet values of res_high_po
+and MIM, which do not enter the clock mode's cutoff except through Cs
+against the ladder's capacitors. The clock mode's spread misses the
+project's aim of 2 % sigma and stands in signoff/pending, with the shares
+of its contributors in the record.
 
 11.3 Clock and mode events
 --------------------------
 
-The cases below ran at tt from a 100 us supply ramp (make clock-cases with
-its --cases and --corners options, records/clock_cases.txt), first on the
-tree before the loop gained its zero (design notes, section 3.5) and again
-with it, both times before the benches' CLK and MODE followed the ramping
-supply. Settling is
-judged as in the startup bench, VDDL and the replica balance within 1 mV of
-their final values on one-period running means, and is given after the
-last event.
+The cases below start from a 100 us supply ramp with the FDDTA extracted,
+each at tt, slow and fast (make clock-cases, records/clock_cases.txt, runs
+of `python3 scripts/clock_cases.py -j 4` started on commit fe88d6c, whose
+netlists and clocked decks are those of the commit that the record names). Settling is judged as in
+the startup bench, with VDDL and the replica balance within 1 mV of their
+final values and the outputs' common mode within 5 mV, on one-period
+running means, and is given after the case's last event. VDDL's move is
+the largest departure of its one-period mean from its level just before
+the clock comes back. The project aims at 16 ms after the last event and
+a move under 20 mV at the clock's return.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Settled after the last event (ms), before the zero
-     - With the zero
-   * - No clock at power-up, the clock starts at 10 ms
-     - 19.3
-     - 17.1
-   * - The clock stops at 15 ms for 5 ms
-     - 11.3
-     - 8.5
-   * - MODE falls at 15 ms and rises at 35 ms
+     - tt
+     - slow
+     - fast
+   * - No clock at power-up, the clock starts at 10 ms: settled after it (ms)
+     - 5.0
+     - 9.7
      - 8.0
-     - 7.1
+   * - Same case: VDDL's step to the clock mode's rail (mV)
+     - +6.6
+     - +36.0
+     - -35.2
+   * - The clock stops at 15 ms for 5 ms: settled after its return (ms)
+     - 4.0
+     - 4.7
+     - 4.0
+   * - Same case: VDDL's move at the return (mV)
+     - -1.3
+     - -0.8
+     - -1.9
+   * - MODE falls at 15 ms: settled after it (ms)
+     - 2.7
+     - 4.7
+     - 4.9
+   * - MODE falls at 15 ms and rises at 35 ms: settled after the rise (ms)
+     - 5.1
+     - 9.4
+     - 7.8
+   * - 10 ms supply ramp: settled after the ramp's start (ms)
+     - 16.7
+     - 18.8
+     - 15.5
+   * - Held Vr's drift over a 5 ms stop, clock path alone (uV/ms)
+     - 0.02
+     - 0.17
+     - 0.37
 
-Without a clock the SC nodes run to the ends of the Is copies' range, so
-the first samples after the clock starts hold a Vr far too large, and the
-loop needs most of the 20 ms to recover. The duty of 40 and 60 % and a
-clock 1 % slow and fast ran through the clocked ac bench of that tree, with
-the zero in the loop (--benches ac, records/clock_cases.txt), and read
-251.39, 251.38, 248.86 and 253.94 Hz against 251.4 Hz. MODE falling alone
-and the slow and fast corners were not run on the whole filter.
+A late first clock finds the loop settled on the R pair, which the
+replica keeps until the hold is valid, so VDDL only steps from one
+reference's rail to the other's, by the difference of the two modes'
+rails in section 11.2. A gap leaves the replica on its hold, whose SC nodes
+sit on VCM meanwhile, and the first sample after the return lands within
+2 mV of VDDL's level. The figure below shows both cases at slow, the corner
+where the two rails lie furthest apart (make plots-clock, from the slow
+runs above).
+
+.. image:: img/clock_events.png
+   :alt: VDDL through a late clock and a clock gap at slow
+
+The 10 ms supply ramp misses the project's 16 ms at tt and slow, while the
+specification's 20 ms is met at every corner (design notes, section 7.13,
+and signoff/pending). The hold's drift is read on the clock path alone
+with the simulator's gmin at 1e-15 S. In the whole filter's benches, which
+keep ngspice's default gmin of 1e-12 S, the gap case carries a drift of
+about 0.44 mV/ms of the hold's common mode from that gmin, and still
+settles within 4.7 ms of the return.
+
+The clock's duty and frequency run on the held pair with the clock path
+at the case's setting, at tt (commit 3bd1cf5, `python3
+scripts/clock_cases.py --cases clock_nominal,clock_slow,clock_fast --corners
+tt` for the last three). Against 250.74 Hz at 50 % duty and 4.096 kHz, a
+duty of 40 or 60 % moves the cutoff by -0.008 %, and a clock 1 % slow or
+fast by -1.05 and +0.99 %.

@@ -859,8 +859,14 @@ Attempts:
    fell to 38.6 degrees (loop bench of the clock configuration), under the
    45 degree row. It was not kept.
 
-The circuit keeps attempt 2, and the 2 % aim stands in signoff/pending with
-the record's figure. A column in the bias block's wire loads once lost its
+The circuit keeps attempt 2. With the clock guard in as well, 30 samples
+spread the cutoff 2.20 % sigma and the held Vr 0.86 % (make
+mismatch-fc_clock, records/mismatch_fc_clock.txt). Six of those samples,
+rerun with one group's mismatch on at a time (make
+mismatch-fc_clock-shares), put 2.61 % on the replica FDDTAs, their latch
+guards and the error OTA together, 0.64 % on the ladder, 0.54 % on the k:1
+copy and 0.67 % on the Is divider's Vr, so the replica's balance is what a
+next attempt must cut. The 2 % aim stands in signoff/pending. A column in the bias block's wire loads once lost its
 space before the node name during attempt 2 (cw77 joined to its node), and
 ngspice dropped the line with a warning, which voided the held_vr and
 held_common rows until it was mended.

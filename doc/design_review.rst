@@ -11,9 +11,8 @@ corners and at the crossings. Row 16 comes from a review of the built
 filter on the extracted FDDTA, rows 22 to 26 from a review of the clock
 mode's plan, and rows 27 to 34 from a review of the clock mode's
 verification and its own runs on the built circuit. Rows 17 to 21 (the
-model, the measurement code and the FDDTA's layout) and rows 29 and 31 to
-33 (the clock mode's recovery and matching) are not built yet and stand in
-signoff/pending. Each finding that held is listed below with
+model, the measurement code and the FDDTA's layout) are not built yet and
+stand in signoff/pending, and so does the 2 % aim of row 33. Each finding that held is listed below with
 the case that fails, its severity, the fix and the run that covers it.
 Figures quoted as measured come from the typical corner unless a corner is
 named, on the extracted FDDTA where the fix came after the drawing.
@@ -283,9 +282,12 @@ The table below holds one row for each finding.
      - A clock that starts 10 ms after power-up settles 17.1 ms later at
        tt and was run at tt only; slow powers up 3.9 ms slower.
      - may miss 20 ms at slow
-     - Not built yet: the late clock and the clock gap at slow and fast,
-       and a recovery circuit if either misses.
-     - signoff/pending
+     - The clock guard keeps the replica on the R pair until the hold has
+       taken three or four samples, so a late clock finds the loop settled
+       on the resistor reference and only steps from one reference's rail
+       to the other's (design notes, section 7.10).
+     - late_clock case of make clock-cases at tt, slow and fast
+       (records/clock_cases.txt)
    * - 30
      - Five tones of 5 mV expand each Gm by about 0.15 %, which .ac cannot
        see, so tones against .ac would pass a clock effect from -0.7 to
@@ -305,25 +307,34 @@ The table below holds one row for each finding.
        sample switch leaks the hold; about 20 % of Vr over a 5 ms gap at
        fast by hand estimate.
      - may miss 20 ms after a clock gap at fast
-     - Not built yet: the hold's droop over a 5 ms stop with Is on at fast,
-       and a clamp of the SC nodes or a T-switch if it is large.
-     - signoff/pending
+     - Measured at fast before the fix: +3.6 % of Vr and -2.9 mV of common
+       mode over the stop. The clock guard clamps both SC nodes to VCM
+       while the clock is lost, and the droop fell to 0.31 uV/ms at fast
+       (design notes, sections 7.10 and 7.12).
+     - hold_droop case and clock_gap case of make clock-cases at tt, slow
+       and fast (records/clock_cases.txt)
    * - 32
      - The first sample after a 5 ms gap puts about seven times Vr on the
        hold, and VDDL falls 231 mV at slow for about 2 ms.
      - slow recovery after clock events
-     - Not built yet: the SC nodes held at VCM while the clock is absent
-       and the sample phase kept off for a few periods after it returns.
-     - signoff/pending
+     - The clock guard (spice/clock_guard.spice): the SC nodes clamped to
+       VCM after about 2.5 periods without a sample pulse, the sample
+       phase released four or five periods after the clock returns, and a
+       latch that keeps the replica on its hold through the gap.
+     - guard rows of the clock configuration (clock_guard_block); clock_gap
+       case of make clock-cases with VDDL's move at the return
+       (records/clock_cases.txt)
    * - 33
      - 30 samples at tt spread the clock mode's cutoff by 2.9 % sigma,
        past 230 to 270 Hz at 3 sigma.
      - stretch row at risk over mismatch
-     - Not built yet: ratios from enough units on both sides, and the
-       replica's balance error kept small against Vr. The spread is
-       recorded by the clock path and the held pair of each sample.
-     - make mismatch-fc-clock (records/mismatch_fc_clock.txt);
-       signoff/pending
+     - The bias block's matched NMOS units and the divider's first stage at
+       400 um2 each, which took the held Vr from 1.3 to 0.85 % sigma. The
+       replica's own offset against Vr remains the largest share, and the
+       aim of 2 % is not met after three attempts (design notes, section
+       7.14).
+     - make mismatch-fc-clock and make mismatch-fc_clock-shares
+       (records/mismatch_fc_clock.txt); signoff/pending
    * - 34
      - The clocked benches drove CLK and MODE to the final VDD from the
        start, up to 1.6 V above the ramping supply.

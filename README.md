@@ -185,10 +185,17 @@ it. The held pair sits 0.23 to 0.27 mV below VCM, and the held Vr within
 path's blocks are also judged in the resistor mode's configuration
 (section 11.1 of the datasheet). Over the crossings of the specification's
 ranges the cutoff stays within 247.3 to 253.4 Hz (records/crossings_clk.txt),
-and over 30 fixed-seed mismatch samples at tt it spreads 2.6 % sigma, 229.8
-to 259.8 Hz (records/mismatch_fc_clock.txt), against the project's aim of
-2 %, which stands in signoff/pending with the clock mode's recovery after
-clock and mode events.
+and over 30 fixed-seed mismatch samples at tt it spreads 2.20 % sigma, 238.2
+to 257.3 Hz (records/mismatch_fc_clock.txt), against the project's aim of
+2 %, which stands in signoff/pending. A clock guard clamps the SC nodes to
+VCM while the clock is lost, releases the sample phase a few periods after
+it returns and keeps the replica on the R pair until the hold is valid;
+after a late clock, a 5 ms clock gap and MODE falling or rising the filter
+settles within 9.7 ms of the event at every corner, and VDDL moves under
+2 mV when the clock returns (records/clock_cases.txt). The 10 ms supply
+ramp settles 16.7 and 18.8 ms from its start at tt and slow, inside the
+specification's 20 ms but past the project's 16, and stands in
+signoff/pending.
 
 ## 4. Use
 
