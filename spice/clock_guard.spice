@@ -10,8 +10,8 @@
 *---------------------------------------------------------------------
 
 * Every sample pulse empties the timer and the 0.5 nA of itimer refills
-* it, 0.3 V a clock period. Three periods without a pulse cross the
-* receiver. The plate sits on VDD so that the timer powers up full,
+* it, 0.3 V a clock period, so about 2.5 periods without a pulse cross
+* the receiver. The plate sits on VDD so that the timer powers up full,
 * reading a lost clock.
 * 14 x 14 um, about 0.4 pF
 xct      itimer  vdd     sky130_fd_pr__cap_mim_m3_1  w=14  l=14
@@ -37,7 +37,7 @@ xlost_n  lost    present vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  a
 * once a pulse, so it falls by Cc/(Cc + Cb) = 0.82 a period. The
 * receivers trip near 0.7 V at tt (0.5 to 0.9 V over the corners), so
 * either counter takes three to five pulses. The first counts sample
-* pulses after the clock returns and releases the sample phase; the
+* pulses after the clock returns and releases the sample phase. The
 * second counts the samples that then reach the hold and sets it valid.
 * The counts sit on VDD so that they power up reset.
 
