@@ -29,6 +29,7 @@ rt    ht    htop  {mode > 0.5 ? 1 : 1e15}
 rb    hb    hbot  {mode > 0.5 ? 1 : 1e15}
 
 * valid latch
-bv    vl    0     v = mode*v(vdd)*u(0.5*v(vdd) - v(snode))*u(time - tvalid)
+* smooth steps, since a hard step through 1 Ohm stalls the time step
+bv    vl    0     v = mode*v(vdd)*0.5*(1 + tanh((0.5*v(vdd) - v(snode))/20m))*min(max((time - tvalid)/10u + 1, 0), 1)
 rv    vl    valid {mode > 0.5 ? 1 : 1e15}
 .ends

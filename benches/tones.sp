@@ -26,12 +26,13 @@
 .param duty    = 0.5
 
 * The clock starts at the beginning of period 41, about 10 ms in, once
-* the loop has settled on the preset pair. Its first rise comes a
-* quarter period later and its fall at three quarters, where the
-* connect phase has copied the preset SC node onto Cs; the preset is
-* let go there, before the sample phase ends.
+* the loop has settled on the preset pair. The clock guard keeps the SC
+* nodes on VCM until the first sample pulse, at 41.75 periods, and
+* holds the sample phase off for four or five periods after it. The
+* preset hold is let go at 49.75 periods, once the first samples have
+* pulled the SC nodes onto it.
 .param ton      = {41/fclk}
-.param trelease = {41.75/fclk}
+.param trelease = {49.75/fclk}
 
 *----------------------------------------------------------------
 * Sources
@@ -51,10 +52,11 @@ xclk  clk  en   vdd  clock  fclk={fclk} duty={duty}
 vlvl  lvl  0    1
 xmode mode lvl  vdd  mode_level
 
-* Preset: the hold nodes and the SC nodes pulled through 1 Ohm to
-* VCM + dcm +/- vr/2, and the clock guard's valid latch set once the
-* start-up branch is done, for good on the held pair and until
-* trelease when clocked.
+* Preset: the hold nodes pulled through 1 Ohm to VCM + dcm +/- vr/2,
+* and the clock guard's valid latch set once the start-up branch is
+* done, for good on the held pair and until trelease when clocked. The
+* SC nodes are left to the guard's clamps. A preset on them through
+* 1 Ohm fought the clamps and pulled VCM 0.4 V below ground.
 vkeep keep 0    pwl(0 1 {trelease} 1 {trelease + 10n} {1 - clocked})
 vvr   vr   0    {vr}
 vdcm  dcm  0    {dcm}
@@ -62,11 +64,9 @@ bup   up   0    v = v(vcm) + v(dcm) + 0.5*v(vr)
 bdn   dn   0    v = v(vcm) + v(dcm) - 0.5*v(vr)
 bht   0    xdut.xtune.xopen.htop  i = v(keep)*(v(up) - v(xdut.xtune.xopen.htop))
 bhb   0    xdut.xtune.xopen.hbot  i = v(keep)*(v(dn) - v(xdut.xtune.xopen.hbot))
-bst   0    xdut.xtune.xopen.isrc  i = v(keep)*(v(up) - v(xdut.xtune.xopen.isrc))
-bsb   0    xdut.xtune.xopen.isnk  i = v(keep)*(v(dn) - v(xdut.xtune.xopen.isnk))
 
 * the clock guard's valid latch, as a running clock leaves it
-bval  0    xdut.xtune.xopen.xgrd.valid  i = v(keep)*(v(vdd)*u(0.5*v(vdd) - v(xdut.xtune.xopen.snode)) - v(xdut.xtune.xopen.xgrd.valid))
+bval  0    xdut.xtune.xopen.xgrd.valid  i = v(keep)*(v(vdd)*0.5*(1 + tanh((0.5*v(vdd) - v(xdut.xtune.xopen.snode))/20m)) - v(xdut.xtune.xopen.xgrd.valid))
 
 *----------------------------------------------------------------
 * Device under test

@@ -39,8 +39,10 @@ their schematics.
             |                                                               |
             | clock mode:  Iref/200 --> SC pair about VCM --sample--> hold  |
   CLK ----->| phase_gen --> connect, reset, sample phases                   |
-  MODE ---->| MODE moves replica port 1 from R/2 pair to hold pair,        |
-            |      turns the R copies off                                   |
+            | clock_guard: clamps the SC pair while CLK is lost, holds the  |
+            |      sample off after it returns, qualifies the hold          |
+  MODE ---->| MODE with a valid hold moves replica port 1 from R/2 pair     |
+            |      to hold pair and turns the R copies off                  |
             +----------------------|----------------------------------------+
                                    v
   INP,INN --> [A][B] --node 1-- [C] --node 2-- [D] --node 3--> OUTP,OUTN
@@ -301,7 +303,7 @@ runs and records/model_thd.txt.
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias, is_divider (Iref/200), phase_gen (switch phases from CLK), sc_ref (switched-capacitor reference) (leaf cells), tune, ladder, spar_ladder |
+| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias, is_divider (Iref/200), phase_gen (switch phases from CLK), sc_ref (switched-capacitor reference), clock_guard (clock loss and hold valid) (leaf cells), tune, ladder, spar_ladder |
 | layout/ | fddta.tcl, the Magic script that draws the FDDTA |
 | model/ | fddta.va, the Verilog-A FDDTA with the sinh transfer |
 | spar_measure/ | the measurement package: ngspice raw reader, -3 dB corner, DC gain and polarity, THD, worst over corners |
