@@ -551,8 +551,8 @@ divider draws 10.5 nA from VDD.
 
 The clock mode's own configuration runs the clock path once more as a
 whole, with the divider fed from the bias block's reference diode and the
-replica's twenty gates on the hold nodes (clock_path bench, 8 ms from the
-supply ramp). Its held pair is what the filter benches of section 11.2
+replica's twenty gates on the hold nodes behind their mode switches, and
+the clock guard (clock_path bench, 8 ms from the supply ramp). Its held pair is what the filter benches of section 11.2
 hold. The table below gives it at each corner, Is being read at the SC
 nodes, from the clock_path bench of the clock mode's sign-off run named in
 section 11.2.
@@ -567,24 +567,24 @@ section 11.2.
      - fast
    * - Held Vr (mV)
      -
-     - 28.77
+     - 28.79
      - 25.61
-     - 32.57
+     - 32.59
    * - Held Vr against 2·Is/(fclk·Cs) (%)
      - within 0.5
-     - -0.19
-     - -0.16
-     - -0.21
+     - -0.20
+     - -0.17
+     - -0.23
    * - Held pair's common mode against VCM (mV)
      - within 2
-     - -0.23
-     - -0.23
-     - -0.27
+     - -0.28
+     - -0.28
+     - -0.33
    * - Is (nA)
      -
      - 0.502
      - 0.501
-     - 0.502
+     - 0.503
    * - Cs, one half (pF)
      -
      - 8.50
@@ -604,8 +604,8 @@ corner and sample, and the pair following VCM through the SC node's lag of
 with the resistor mode's own analyses. Power-up, power and a check of the
 held pair against the clocked filter run clocked. The table below gives
 the figures of ``signoff run signoff/spar_ladder_clk.toml`` in the run of ``.ci/run``
-on a fresh clone of the commit that brought in the three layers,
-with the FDDTA extracted.
+on a fresh clone of commit d7fd45a, with the clock guard in and the FDDTA
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -615,9 +615,9 @@ with the FDDTA extracted.
      - slow
      - fast
    * - Cutoff (Hz)
-     - 250.8
+     - 250.7
      - 253.0
-     - 248.4
+     - 248.3
    * - DC gain (dB)
      - -0.10
      - -0.10
@@ -625,7 +625,7 @@ with the FDDTA extracted.
    * - Attenuation at 2 kHz (dB)
      - 53.8
      - 53.5
-     - 54.0
+     - 54.1
    * - THD, 50 Hz, 100 mVpp (%)
      - 0.42
      - 0.34
@@ -635,9 +635,9 @@ with the FDDTA extracted.
      -
      -
    * - Loop phase margin (deg)
-     - 68.1
+     - 68.0
      - 82.7
-     - 57.3
+     - 57.2
    * - Loop crossover (Hz)
      - 134
      - 67
@@ -647,41 +647,41 @@ with the FDDTA extracted.
      -
      -
    * - Power-up settling, 100 us and 10 ms ramps (ms)
-     - 11.0, 16.7
-     - 14.9, 18.9
-     - 12.2, 15.6
+     - 8.3, 16.7
+     - 11.3, 18.8
+     - 9.9, 15.5
    * - Output offset sigma, 30 samples (mV)
      -
-     - 1.92
+     - 2.16
      -
    * - Samples unlatched
      -
      - 30 of 30
      -
    * - Power from VDD (uW)
-     - 0.478
+     - 0.479
      -
      -
    * - Model cutoff error (%)
-     - -0.17
-     - -0.12
-     - -0.22
+     - -0.18
+     - +0.01
+     - -0.20
    * - Tones, clocked against held pair (%)
      - +0.01
      -
      -
    * - Held Vr (mV)
-     - 28.77
+     - 28.79
      - 25.61
-     - 32.57
+     - 32.59
    * - Held Vr against 2·Is/(fclk·Cs) (%)
-     - -0.19
-     - -0.16
-     - -0.21
+     - -0.20
+     - -0.17
+     - -0.23
    * - Held pair's common mode against VCM (mV)
-     - -0.23
-     - -0.23
-     - -0.27
+     - -0.28
+     - -0.28
+     - -0.33
    * - VDDL (V)
      - 1.347
      - 1.441
@@ -693,14 +693,14 @@ with the FDDTA extracted.
 
 The cutoff spreads by 1.8 % over the three corners, against 58 % in the
 resistor mode. Gm is proportional to fclk, so a clock 1 % slow or fast
-moves the cutoff by 1 % (248.86 and 253.94 Hz at tt against 251.4 Hz in
-the clocked runs of section 11.3), while the held Vr moves under 0.01 %
-between 40 and 60 % duty (section 11.1). The held pair reads within
+moves the cutoff by 1 % (248.11 and 253.22 Hz at tt against 250.74 Hz,
+section 11.3), while the duty from 40 to 60 % moves it by under 0.01 %
+(sections 11.1 and 11.3). The held pair reads within
 0.01 % of the clocked filter at tt (tones check, four 15 mV tones read
 over 14 to 30 ms, the clock started at 10 ms on a settled held pair); the
-same check reads +0.04 % at slow, and at fast both runs had not finished
-after 60 minutes and were stopped (`make tones-check`,
-records/tones_check.txt). The filter draws 0.478 uW from VDD at tt in
+same check read +0.04 % at slow on the tree before the clock guard, and
+at fast both runs had not finished after 60 minutes and were stopped
+(`make tones-check`, records/tones_check.txt). The filter draws 0.479 uW from VDD at tt in
 clock mode, over whole clock periods of the clocked run, 0.16 uW less than
 in the resistor mode, since the R copies are off there. The noise is
 .noise on the held pair: it holds the rail's noise but not that of the

@@ -888,3 +888,20 @@ and the held-pair ac bench refused it (nominal slow run of make
 mismatch-fc_clock on commit fe88d6c). With the R-side switches in the
 bench, holding the gates on VCM as the R pair holds them in the product,
 the kick is gone.
+
+7.16 Presets against the clock guard
+------------------------------------
+
+The first `.ci/run` with the clock guard failed in two benches of the
+clock mode's configuration. The model bench's tuning run and the clocked
+tones run stopped with "timestep too small" at the guard's latch node,
+which the held pair drove through 1 Ohm with a hard step when the start-up
+branch let go. Smooth steps, a tanh of the start-up node over 20 mV and a
+10 us ramp in time that is complete at the operating point, ran through.
+The tones deck then powered up with VCM 0.4 V below ground and VDDL stuck
+at 0.57 V, in both its clocked and its held run: its preset drove the SC
+nodes through 1 Ohm to VCM ± Vr/2 while the guard's clamps, closed with
+the clock stopped, tied them to VCM, and the two fought through the weak
+VCM bank. The SC nodes are now left to the clamps, and the hold's preset
+is let go at 49.75 periods, after the first samples that the guard lets
+through have pulled the SC nodes onto it.

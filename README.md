@@ -142,32 +142,36 @@ pair follows VCM through the SC node's lag of 1.4/fclk. Power-up with both
 ramps runs clocked, and so do the power and the tones check, which reads
 the same four tones once clocked and once on the held pair. Every figure
 below comes from one `signoff run signoff/spar_ladder_clk.toml` on the
-committed netlists (the run of `.ci/run` on a fresh clone of the commit
-that brought in the three layers), with the FDDTA extracted from its
+committed netlists (the run of `.ci/run` on a fresh clone of commit
+d7fd45a, with the clock guard in), with the FDDTA extracted from its
 layout. The last column gives the layer (1 the clock path alone, 2 the
 held pair, 3 the clocked filter) and the bench.
 
 | Row | Limit | tt | slow | fast | Layer (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 250.8 | 253.0 | 248.4 | 2 (ac) |
-| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 250.8 | 253.0 | 248.4 | 2 (ac) |
+| -3 dB frequency (Hz) | 200 to 300 | 250.7 | 253.0 | 248.3 | 2 (ac) |
+| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 250.7 | 253.0 | 248.3 | 2 (ac) |
 | DC gain (dB) | -1.5 to +0.5 | -0.10 | -0.10 | -0.10 | 2 (ac) |
-| Attenuation at 2 kHz (dB) | at least 40 | 53.8 | 53.5 | 54.0 | 2 (ac) |
+| Attenuation at 2 kHz (dB) | at least 40 | 53.8 | 53.5 | 54.1 | 2 (ac) |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.42 | 0.34 | 0.41 | 2 (thd) |
 | Input noise, 1 to 250 Hz, held pair (uVrms) | at most 60 | 30.2 | | | 2 (noise) |
-| Output offset sigma (mV) | at most 6 | | 1.92 (30 samples) | | 1 and 2 (offset) |
+| Output offset sigma (mV) | at most 6 | | 2.16 (30 samples) | | 1 and 2 (offset) |
 | Samples unlatched | every one | | 30 of 30 | | 1 and 2 (offset) |
-| Power from VDD (uW) | at most 1.2 | 0.478 | | | 3 (power) |
+| Power from VDD (uW) | at most 1.2 | 0.479 | | | 3 (power) |
 | Step overshoot (%) | 4 to 12 | 8.53 | | | 2 (step) |
-| Tuning loop phase margin (deg) | at least 45 | 68.1 | 82.7 | 57.3 | 2 (loop) |
-| Power-up settling (ms) | at most 20 | 11.0 | 14.9 | 12.2 | 3 (startup) |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 18.9 | 15.6 | 3 (startup) |
-| Model cutoff error (%) | within 5 | -0.17 | -0.12 | -0.22 | 2 (model) |
+| Tuning loop phase margin (deg) | at least 45 | 68.0 | 82.7 | 57.2 | 2 (loop) |
+| Power-up settling (ms) | at most 20 | 8.3 | 11.3 | 9.9 | 3 (startup) |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 18.8 | 15.5 | 3 (startup) |
+| Model cutoff error (%) | within 5 | -0.18 | +0.01 | -0.20 | 2 (model) |
 | Dynamic range, stretch (dB) | at least 60 | 64.8 | | | 2 (model) |
 | Tones, clocked against held pair (%) | within 0.1 | +0.01 | | | 3 (power) |
-| Held Vr against 2·Is/(fclk·Cs) (%) | within 0.5 | -0.19 | -0.16 | -0.21 | 1 (clock_path) |
-| Held pair's common mode against VCM (mV) | within 2 | -0.23 | -0.23 | -0.27 | 1 (clock_path) |
-| Held Vr (mV) | | 28.77 | 25.61 | 32.57 | 1 (clock_path) |
+| Held Vr against 2·Is/(fclk·Cs) (%) | within 0.5 | -0.20 | -0.17 | -0.23 | 1 (clock_path) |
+| Held pair's common mode against VCM (mV) | within 2 | -0.28 | -0.28 | -0.33 | 1 (clock_path) |
+| Held Vr (mV) | | 28.79 | 25.61 | 32.59 | 1 (clock_path) |
+| Clock loss flagged after the last sample (periods) | 1.5 to 6 | 2.54 | 2.63 | 2.52 | 1 (clock_guard_block) |
+| Sample phase after the clock's return (periods) | 3 to 8 | 4.0 | 5.0 | 4.0 | 1 (clock_guard_block) |
+| Samples onto the hold before the replica takes it (periods) | at least 2 | 4.0 | 4.0 | 3.0 | 1 (clock_guard_block) |
+| Clock guard power (nW) | at most 5 | 1.09 | 0.97 | 4.01 | 1 (clock_guard_block) |
 | VDDL (V) | | 1.347 | 1.441 | 1.205 | 3 (startup) |
 | VCM (V) | | 0.469 | 0.521 | 0.410 | 3 (startup) |
 
@@ -177,16 +181,17 @@ check compares the half-power point below the 125 Hz gain of four 15 mV
 tones (125, 250, 375 and 2000 Hz over 14 to 30 ms, the clock started at
 10 ms on a settled held pair); it is the project's own row, at most 0.1 %
 apart. The same check at slow and fast is `make tones-check`
-(records/tones_check.txt): +0.04 % at slow, while both runs at fast had
+(records/tones_check.txt, on the tree before the clock guard): +0.04 % at slow, while both runs at fast had
 not finished after 60 minutes and were stopped, which stands in
 signoff/pending. The cutoff moves by 1.8 % over the three
 corners, where the resistor mode's moves by 58 %, because Cs and the
 ladder's capacitors are the same MIM: the held Vr follows 1/Cs and Gm with
-it. The held pair sits 0.23 to 0.27 mV below VCM, and the held Vr within
-0.16 to 0.21 % of 2·Is/(fclk·Cs) with Is read at the SC nodes. The clock
+it. The held pair sits 0.28 to 0.33 mV below VCM, and the held Vr within
+0.17 to 0.23 % of 2·Is/(fclk·Cs) with Is read at the SC nodes. The clock
 path's blocks are also judged in the resistor mode's configuration
 (section 11.1 of the datasheet). Over the crossings of the specification's
-ranges the cutoff stays within 247.3 to 253.4 Hz (records/crossings_clk.txt),
+ranges the cutoff stayed within 247.3 to 253.4 Hz before the clock guard
+was added (records/crossings_clk.txt),
 and over 30 fixed-seed mismatch samples at tt it spreads 2.20 % sigma, 238.2
 to 257.3 Hz (records/mismatch_fc_clock.txt), against the project's aim of
 2 %, which stands in signoff/pending. A clock guard clamps the SC nodes to
