@@ -108,9 +108,9 @@ run.
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 C), slow (ss, resistor and capacitor high, 1.62 V, 0 C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 C). All figures come from
-one ``signoff run signoff/spar_ladder.toml`` on the extracted FDDTA, the run
-of ``.ci/run`` on a fresh clone of the commit that gave the tuning loop its
-zero (design notes, section 3.5). Figures in bold miss their row.
+one ``signoff run signoff/spar_ladder.toml`` on the extracted FDDTA, run on
+a fresh clone of commit 3198804, with the clock guard and the bias block's
+400 um2 units in. Figures in bold miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ zero (design notes, section 3.5). Figures in bold miss their row.
      - 200 to 300
      - 240.0
      - **193.3**
-     - **305.6**
+     - **305.5**
      - ac
    * - DC gain (dB)
      - -1.5 to +0.5
@@ -154,7 +154,7 @@ zero (design notes, section 3.5). Figures in bold miss their row.
    * - Output offset sigma, 30 samples (mV)
      - at most 6
      -
-     - 1.90
+     - 2.14
      -
      - offset
    * - Samples starting unlatched
@@ -177,21 +177,21 @@ zero (design notes, section 3.5). Figures in bold miss their row.
      - step
    * - Tuning loop phase margin (deg)
      - at least 45
-     - 67.9
+     - 67.8
      - 71.6
      - 69.2
      - loop
    * - Power-up settling (ms)
      - at most 20
-     - 8.0
-     - 7.0
-     - 6.9
+     - 6.8
+     - 7.8
+     - 6.2
      - startup
    * - Power-up settling, 10 ms ramp (ms)
      - at most 20
-     - 13.8
-     - 15.7
-     - 13.2
+     - 13.7
+     - 15.8
+     - 13.1
      - startup
 
 Before the zero the loop read 55.5, 54.7 and 60.9 degrees, power-up 9.6,
@@ -525,9 +525,9 @@ node at its level, read with the clock stopped and Is off.
      - 0.105, 0.189
    * - Iref/Is of the source copy
      - 198 to 202
-     - 199.64
-     - 199.81
-     - 199.53
+     - 199.50
+     - 199.72
+     - 199.37
    * - Phase generator power at 4.096 kHz (nW)
      - at most 10
      - 4.1
@@ -708,7 +708,7 @@ switched capacitors.
 
 A mode change moves the rail from one reference's level to the other's,
 and the cutoff with it. The table below sets the two modes side by side
-(ac bench of each mode's sign-off run).
+(ac and startup benches of each mode's sign-off run named above).
 
 .. list-table::
    :header-rows: 1
@@ -719,20 +719,20 @@ and the cutoff with it. The table below sets the two modes side by side
      - Cutoff, resistor mode (Hz)
      - Cutoff, clock mode (Hz)
    * - tt
-     - 1.341
+     - 1.340
      - 1.347
-     - 240.1
-     - 250.8
+     - 240.0
+     - 250.7
    * - slow
      - 1.405
-     - 1.440
+     - 1.441
      - 193.3
      - 253.0
    * - fast
-     - 1.237
+     - 1.236
      - 1.205
-     - 305.6
-     - 248.4
+     - 305.5
+     - 248.3
 
 Over the crossings of the specification's ranges the clock mode's cutoff
 stays within 247.3 to 253.4 Hz (fast at 0 C and slow at 70 C), the loop's

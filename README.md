@@ -71,9 +71,9 @@ The top cell `spar_ladder` (spice/spar_ladder.spice) has the ports below.
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
-one `signoff run signoff/spar_ladder.toml` on the committed netlists (the
-run of `.ci/run` on a fresh clone of the commit that gave the tuning loop
-its zero, design notes section 3.5), with
+one `signoff run signoff/spar_ladder.toml` on the committed netlists (run
+on a fresh clone of commit 3198804, with the clock guard and the bias
+block's 400 um2 units in), with
 the FDDTA extracted from its layout and the other blocks as schematics; the
 last column names the bench within that run. The model rows compare the
 Verilog-A FDDTA (model/fddta.va), fitted at each corner, with the same
@@ -81,25 +81,25 @@ transistors. doc/datasheet.rst gives the full characteristics.
 
 | Row | Limit | tt | slow | fast | Run (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 240.1 | **193.3** | **305.6** | ac |
+| -3 dB frequency (Hz) | 200 to 300 | 240.0 | **193.3** | **305.5** | ac |
 | DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.10 | -0.09 | ac |
 | DC gain, source 10 mV off VCM (dB) | -1.5 to +0.5 | -0.26 to +0.21 | -0.26 to +0.21 | -0.26 to +0.18 | ac |
 | Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.2 | 48.9 | ac |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.46 | 0.66 | 0.27 | thd |
 | Input noise, 1 to 250 Hz (uVrms) | at most 60 | 31.1 | | | noise |
-| Output offset sigma (mV) | at most 6 | | 1.90 (30 samples) | | offset |
+| Output offset sigma (mV) | at most 6 | | 2.14 (30 samples) | | offset |
 | Samples unlatched | every one | | 30 of 30 | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.641 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.53 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 67.9 | 71.6 | 69.2 | loop |
-| Power-up settling (ms) | at most 20 | 8.0 | 7.0 | 6.9 | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.8 | 15.7 | 13.2 | startup |
-| Model cutoff error (%) | within 5 | -0.16 | -0.16 | -0.15 | model |
+| Tuning loop phase margin (deg) | at least 45 | 67.8 | 71.6 | 69.2 | loop |
+| Power-up settling (ms) | at most 20 | 6.8 | 7.8 | 6.2 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.7 | 15.8 | 13.1 | startup |
+| Model cutoff error (%) | within 5 | -0.18 | -0.15 | -0.16 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
 | FDDTA c3/c1 (1/V2) | at most 10 | 6.30 | 6.54 | 5.40 | fddta_block |
 | FDDTA rail for Gm = 33.3 nS (V) | at most 1.45 | 1.341 | 1.419 | 1.218 | fddta_block |
-| VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
+| VDDL (V) | | 1.340 | 1.405 | 1.236 | startup |
 | VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
 Figures in bold miss their row. Before the loop's zero the previous run
@@ -110,7 +110,8 @@ the error OTA's figures did not move (records/loop_zero.txt). Power-up counts as
 the replica balance stay within 1 mV of their final values, timed from the
 start of the supply ramp. The offset's 30 samples are drawn anew whenever
 devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
-path and to 1.90 mV with the zero's fifteen devices. The divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
+path, to 1.90 mV with the zero's fifteen devices and to 2.14 mV with the
+clock guard and the bias block's larger units. The divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
 rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
@@ -229,49 +230,52 @@ whole, on each configuration in signoff/, the clock mode's first:
 
     make test
 
-In the last run of `.ci/run` on a fresh clone the clock mode's
-configuration took 31 minutes, the resistor mode's 23 and the drawn
-FDDTA's under one, and the whole `.ci/run` took 59 minutes, with two
-clocked runs of `make tones-check` sharing the 8 cores for its first 40
-minutes. The run before it, on the commit that brought in the three
-layers, took 74 minutes (32 and 34 for the two filter configurations) with
-a crossing and mismatch sweep of three single-threaded runs beside it. The
+The last `.ci/run`, on a fresh clone of commit d7fd45a, ran the clock
+mode's configuration to SIGNOFF PASS in 29 minutes. Its resistor-mode
+configuration then took 23 minutes and failed on the planted fault of the
+FDDTA's second port, which the model bench refuses at slow and which now
+stands in signoff/pending, so the run stopped there. The resistor mode's
+configuration, the drawn FDDTA's and `make typical` then ran again on a
+fresh clone of commit 3198804, with the same netlists and the pending
+row added, in 32 minutes (SIGNOFF OPEN, its open items all in signoff/pending), under one minute (SIGNOFF PASS), and `make typical` was still running on that clone when this was written. The
 table below gives the CPU-minutes of each bench of the clock mode's
-configuration in that earlier run, summed over its corners and samples. Each
-run is one ngspice thread, and its minutes are its wall time from its run
-folder's first file to its last; with up to eleven runs on the 8 cores
+configuration in the run of d7fd45a, summed over its corners and samples.
+Each run is one ngspice thread, and its minutes are its wall time from its
+run folder's first file to its last; with up to eleven runs on the 8 cores
 they overstate the CPU time by up to a third.
 
 | Bench | Layer | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| offset | 1 and 2 | 30 | 134.2 | 8.3 |
-| startup | 3 | 6 | 52.2 | 10.1 |
-| model | 1 and 2 | 3 | 14.0 | 5.3 |
-| thd | 1 and 2 | 3 | 13.4 | 4.5 |
-| power (tones check) | 1 and 3 | 1 | 13.2 | 13.2 |
-| step | 1 and 2 | 1 | 7.7 | 7.7 |
-| loop | 1 and 2 | 3 | 5.4 | 2.1 |
-| ac | 1 and 2 | 3 | 2.5 | 0.9 |
-| clock_path | 1 | 3 | 1.2 | 0.6 |
+| offset | 1 and 2 | 30 | 132.7 | 5.2 |
+| startup | 3 | 6 | 44.7 | 8.0 |
+| thd | 1 and 2 | 3 | 12.9 | 4.6 |
+| model | 1 and 2 | 3 | 9.6 | 3.5 |
+| power (tones check) | 1 and 3 | 1 | 8.7 | 8.7 |
+| step | 1 and 2 | 1 | 4.8 | 4.8 |
+| loop | 1 and 2 | 3 | 3.2 | 1.2 |
+| ac | 1 and 2 | 3 | 2.9 | 1.1 |
+| clock_path | 1 | 3 | 0.9 | 0.3 |
 | noise | 1 and 2 | 1 | 0.7 | 0.7 |
-| Total | | 54 | 244.5 | |
+| clock_guard_block | 1 | 3 | 0.4 | 0.2 |
+| Total | | 57 | 221.5 | |
 
 The resistor mode's configuration spent its CPU-minutes as below in the
-same run, and its three planted faults another 4.5 minutes of wall time.
+same run of d7fd45a, and its three planted faults another 4.1 minutes of
+wall time.
 
 | Bench | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|
-| offset | 30 | 158.6 | 6.8 |
-| startup | 6 | 18.0 | 4.8 |
-| thd | 3 | 17.6 | 6.2 |
-| model | 3 | 10.0 | 3.9 |
-| ac | 9 | 7.3 | 1.1 |
-| step | 1 | 5.6 | 5.6 |
-| power | 1 | 5.3 | 5.3 |
-| sc_ref_block | 3 | 3.7 | 1.3 |
-| loop | 3 | 3.1 | 1.2 |
-| fddta_block, phase_gen_block, ota5t_block, is_divider_block, noise | 40 | 3.0 | 0.6 |
-| Total | 99 | 232.2 | |
+| offset | 30 | 120.4 | 4.7 |
+| startup | 6 | 13.3 | 3.9 |
+| thd | 3 | 12.0 | 4.1 |
+| model | 3 | 6.2 | 2.6 |
+| ac | 9 | 4.9 | 0.6 |
+| step | 1 | 4.2 | 4.2 |
+| power | 1 | 3.4 | 3.4 |
+| sc_ref_block | 3 | 3.1 | 1.0 |
+| loop | 3 | 1.8 | 0.6 |
+| fddta_block, phase_gen_block, ota5t_block, is_divider_block, noise | 40 | 2.1 | 0.4 |
+| Total | 99 | 171.4 | |
 
 `make test` builds the FDDTA's GDS first (`make layout`, into build/gds/;
 it is never committed). `make layout-image` redraws doc/img/fddta_layout.png
