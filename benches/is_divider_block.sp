@@ -35,37 +35,15 @@ vsnk   isnk  0     pwl(0 {vsnk} 8m {vsnk} 8.05m {vleak}
 +                      11m 0.35 11.05m 0.45  12m 0.45 12.05m 0.55
 +                      13m 0.55 13.05m 0.65)
 
-* reference diode, ten units as in bias.spice
-xref1a1  ref1s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref1a2  ref1   iref   ref1s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref1b   iref   iref   ref1   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref2a1  ref2s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref2a2  ref2   iref   ref2s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref2b   iref   iref   ref2   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref3a1  ref3s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref3a2  ref3   iref   ref3s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref3b   iref   iref   ref3   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref4a1  ref4s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref4a2  ref4   iref   ref4s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref4b   iref   iref   ref4   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref5a1  ref5s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref5a2  ref5   iref   ref5s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref5b   iref   iref   ref5   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref6a1  ref6s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref6a2  ref6   iref   ref6s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref6b   iref   iref   ref6   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref7a1  ref7s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref7a2  ref7   iref   ref7s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref7b   iref   iref   ref7   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref8a1  ref8s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref8a2  ref8   iref   ref8s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref8b   iref   iref   ref8   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref9a1  ref9s  iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref9a2  ref9   iref   ref9s  0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref9b   iref   iref   ref9   0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xref10a1 ref10s iref   0      0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref10a2 ref10  iref   ref10s 0    sky130_fd_pr__nfet_01v8  w=10  l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
-xref10b  iref   iref   ref10  0    sky130_fd_pr__nfet_01v8  w=20  l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
+* The bias block holds the reference diode that the divider mirrors.
+* It has a supply of its own, so that VDD's current is the divider's,
+* and its copies end on VCM.
+vddb   vddb  0     pwl(0 0 {tramp} {vdd})
+vvcm   vcm   0     {vcm}
+xbias  iref  vcm   vcm   vcm   vcm   vcm   vcm   vddb  0  bias
+
+* the clock guard's timer, at the middle of its sawtooth
+vtim   itimer 0    0.15
 
 *----------------------------------------------------------------
 * Device under test

@@ -485,7 +485,7 @@ fast, with the simulator's gmin cut to 1e-15 S).
 The clock path's blocks are judged on their own in the filter's sign-off
 run. The table below gives the figures of `signoff sim
 signoff/spar_ladder.toml sc_ref_block phase_gen_block is_divider_block
---corner tt,slow,fast`. The held-Vr error compares the hold nodes, averaged
+--corner tt,slow,fast`, the same as in the sign-off run of section 4. The held-Vr error compares the hold nodes, averaged
 over whole clock periods, with 2·Is/(fclk·Cs) for an ideal Is and the Cs
 read from a copy of the plates. Leakage is that of the switches on one SC
 node at its level, read with the clock stopped and Is off.
@@ -547,7 +547,9 @@ node at its level, read with the clock stopped and Is off.
 Over 30 mismatch samples at slow the source and sink copies of Is vary by
 1.16 % and 1.74 % (one sigma), and their sum, which sets Vr, by 1.21 %
 (is_divider_block with --samples 30, run once outside the sign-off). The
-divider draws 10.5 nA from VDD.
+divider draws 11.0 nA from VDD at each corner, the clock guard's 0.5 nA
+timer unit included (is_divider_block, fed from the bias block's own
+reference diode, in the sign-off run of section 4).
 
 The clock mode's own configuration runs the clock path once more as a
 whole, with the divider fed from the bias block's reference diode and the

@@ -111,7 +111,7 @@ the replica balance stay within 1 mV of their final values, timed from the
 start of the supply ramp. The offset's 30 samples are drawn anew whenever
 devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
 path, to 1.90 mV with the zero's fifteen devices and to 2.14 mV with the
-clock guard and the bias block's larger units. The divider's 10.5 nA adds 0.02 uW in both modes. The four FDDTA
+clock guard and the bias block's larger units. The divider's 11.0 nA, the clock guard's timer unit included, adds 0.02 uW in both modes. The four FDDTA
 rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
