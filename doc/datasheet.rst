@@ -546,7 +546,8 @@ node at its level, read with the clock stopped and Is off.
 
 Over 30 mismatch samples at slow the source and sink copies of Is vary by
 1.16 % and 1.74 % (one sigma), and their sum, which sets Vr, by 1.21 %
-(is_divider_block with --samples 30, run once outside the sign-off). The
+(is_divider_block with --samples 30, run once outside the sign-off on the
+tree before the bias block's 400 um2 units, and not run again since). The
 divider draws 11.0 nA from VDD at each corner, the clock guard's 0.5 nA
 timer unit included (is_divider_block, fed from the bias block's own
 reference diode, in the sign-off run of section 4).
