@@ -170,29 +170,28 @@ model-thd: layout venv
 	   sed '/^model /{s/: /:\n    /;s/, /\n    /g}' $(MODEL_THD_LOG); echo "# exit status $$status"; } > records/model_thd.txt
 	@tail -12 records/model_thd.txt
 
-# drawn FDDTA: GDS for sign-off and its picture
-MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-FDDTA_GDS := build/gds/fddta.gds
-MAGIC_LOG := build/layout/magic.log
+# drawn blocks: GDS for sign-off and their pictures
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: layout layout-image
+.PHONY: layout layout-image $(addprefix layout-,$(DRAWN))
+
+layout: $(addprefix layout-,$(DRAWN))
 
 # Magic exits with 0 even when the script stops, so the GDS is written to a
 # fresh file that must exist afterwards. It is then renamed into place, so
 # that a run started beside this one never finds the GDS missing or half
 # written.
-LAYOUT_TMP := build/layout/fddta.$$$$.gds
-
-layout:
+$(addprefix layout-,$(DRAWN)): layout-%:
 	@mkdir -p build/layout build/gds
-	@tmp=$(LAYOUT_TMP); rm -f $$tmp; \
-	FDDTA_GDS=$$tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/fddta.tcl < /dev/null > $(MAGIC_LOG).$$$$ 2>&1 || true; \
-	if test -s $$tmp; then mv -f $$tmp $(FDDTA_GDS); mv -f $(MAGIC_LOG).$$$$ $(MAGIC_LOG); \
-	else tail -20 $(MAGIC_LOG).$$$$; rm -f $$tmp; echo "layout/fddta.tcl wrote no GDS"; exit 1; fi
-	@echo "wrote $(FDDTA_GDS)"
+	@tmp=build/layout/$*.$$$$.gds; log=build/layout/$*.log; rm -f $$tmp; \
+	GDS_OUT=$$tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $$log.$$$$ 2>&1 || true; \
+	if test -s $$tmp; then mv -f $$tmp build/gds/$*.gds; mv -f $$log.$$$$ $$log; \
+	else tail -20 $$log.$$$$; rm -f $$tmp; echo "layout/$*.tcl wrote no GDS"; exit 1; fi
+	@echo "wrote build/gds/$*.gds"
 
 layout-image: layout
-	"$${PYTHON_EXE:-python3}" scripts/layout_image.py
+	@for cell in $(DRAWN); do "$${PYTHON_EXE:-python3}" scripts/layout_image.py $$cell || exit 1; done
 
 # datasheet plots in doc/img/, from ac, noise and step runs under
 # build/plots/ and from records/model_thd.txt (make model-thd)

@@ -10,7 +10,7 @@ set nfet_l 20
 set pfet_w 0.42
 set pfet_l 11.25
 
-set gds_out [expr {[info exists ::env(FDDTA_GDS)] ? $::env(FDDTA_GDS) : "build/gds/fddta.gds"}]
+set gds_out [expr {[info exists ::env(GDS_OUT)] ? $::env(GDS_OUT) : "build/gds/fddta.gds"}]
 
 #----------------------------------------------------------------
 # Drawing rules

@@ -1,13 +1,16 @@
 #---------------------------------------------------------------------
-# layout_image.py  Generates the picture of the drawn FDDTA
+# layout_image.py  Generates the picture of one drawn block
 #---------------------------------------------------------------------
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/gds/fddta.gds"
-PNG = "doc/img/fddta_layout.png"
+if len(sys.argv) != 2:
+    sys.exit("usage: layout_image.py CELL")
+CELL = sys.argv[1]
+GDS = f"build/gds/{CELL}.gds"
+PNG = f"doc/img/{CELL}_layout.png"
 WIDTH = 900
 
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
