@@ -10,9 +10,9 @@ transistor-level cut, which ran its own decks on the schematic at the three
 corners and at the crossings. Row 16 comes from a review of the built
 filter on the extracted FDDTA, rows 22 to 26 from a review of the clock
 mode's plan, and rows 27 to 34 from a review of the clock mode's
-verification and its own runs on the built circuit. Rows 17 to 21 (the
-model, the measurement code and the FDDTA's layout) are not built yet and
-stand in signoff/pending, and so does the 2 % aim of row 33. Each finding that held is listed below with
+verification and its own runs on the built circuit. Rows 17, 18 and 21 (the
+model and the FDDTA's layout) are not built yet and stand in
+signoff/pending, and so does the 2 % aim of row 33. Each finding that held is listed below with
 the case that fails, its severity, the fix and the run that covers it.
 Figures quoted as measured come from the typical corner unless a corner is
 named, on the extracted FDDTA where the fix came after the drawing.
@@ -207,6 +207,29 @@ The table below holds one row for each finding.
        A project row runs the bench again with a 10 ms ramp.
      - startup row (100 us ramp) and startup_slow_ramp row (10 ms ramp) at
        every corner in both modes' configurations, clocked in the clock mode
+   * - 19
+     - The corner finder interpolated linearly between the two grid points
+       around a 3.0 dB drop and took the first point as the DC gain, so a
+       173 Hz RC low-pass on a 10-point-a-decade grid read -0.83 %, a
+       third-order Butterworth -1.76 %, and a grid starting at 100 Hz gave
+       221.9 Hz without an error.
+     - wrong model figures
+     - The corner is the half-power point (10 log10 2 below the first point),
+       found on a cubic spline of dB against log f through three points on
+       each side of the crossing, the same crossing code as the clocked tones.
+       A record whose first three points differ by more than 0.01 dB is
+       refused. The worst error over 150 to 350 Hz on that grid is 0.08 %.
+     - test_response (corner_grid and rolloff_grid cases in tests/cases,
+       written by make_cases.sh)
+   * - 20
+     - THD took the harmonic bins of the frequency given and nothing else,
+       so a 51 Hz tone read as 50 Hz gave 2.99 % and 52.5 Hz with 2 % HD2 and
+       1 % HD3 gave 5.79 %, both without an error.
+     - wrong model figures
+     - The record is refused when the bins beside the fundamental and
+       between the harmonics hold more than 0.1 % of the fundamental. The
+       model's 50 Hz records hold about 3e-9.
+     - test_thd (off_tones case in tests/cases, written by make_cases.sh)
    * - 22
      - With the SC path on the replica's R nodes, the 150 kOhm halves shunt
        each 30 MOhm SC half, Vr falls to about 0.6 mV and the loop drives

@@ -3,11 +3,13 @@
 #---------------------------------------------------------------------
 import numpy as np
 
+from spar_measure.clocked import HALF_POWER_DB, falling_crossing
 from spar_measure.errors import MeasureError, PolarityError
 
-# The corner is taken 3.0 dB below the DC gain, as the ac bench measures
-# it, not at the half-power point (3.01 dB).
-CORNER_DROP_DB = 3.0
+# The DC gain is the first point, so the record must start in the flat
+# passband: its first points may differ by no more than this.
+FLAT_POINTS = 3
+FLAT_DB     = 0.01
 
 # polarity bounds on the low-frequency phase
 IN_PHASE_DEG   = 45.0
@@ -24,27 +26,25 @@ def dc_gain_db(frequency, h):
 
 
 def corner_hz(frequency, h):
-    """Frequency where the gain has fallen 3 dB below its DC value."""
+    """Frequency where the gain has fallen to half power below its DC value."""
     frequency, h = sorted_response(frequency, h)
-    if len(frequency) < 2:
-        raise MeasureError("a corner needs at least two frequencies")
-    target = dc_gain_db(frequency, h) - CORNER_DROP_DB
+    if len(frequency) < FLAT_POINTS + 1:
+        raise MeasureError(f"a corner needs at least {FLAT_POINTS + 1} frequencies")
     with np.errstate(divide="ignore"):
         gain = 20 * np.log10(np.abs(h))
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("the response is zero at some frequency")
 
-    below = np.nonzero(gain <= target)[0]
-    if len(below) == 0:
+    passband = gain[:FLAT_POINTS]
+    if np.ptp(passband) > FLAT_DB:
         raise MeasureError(
-            f"the gain never falls {CORNER_DROP_DB:g} dB below its DC value "
-            f"up to {frequency[-1]:g} Hz"
+            f"the gain moves {np.ptp(passband):.3g} dB over the first {FLAT_POINTS} points "
+            f"({frequency[0]:g} to {frequency[FLAT_POINTS - 1]:g} Hz), so the record does "
+            f"not start in the passband"
         )
-
-    # linear in dB against log frequency between the two points around it
-    point = below[0]
-    upper, lower = gain[point - 1], gain[point]
-    fraction = (upper - target) / (upper - lower)
-    log_start, log_stop = np.log10(frequency[point - 1]), np.log10(frequency[point])
-    return float(10 ** (log_start + fraction * (log_stop - log_start)))
+    target = gain[0] - HALF_POWER_DB
+    where, _ = falling_crossing(np.log10(frequency), gain, target, f"half power ({target:.3f} dB)")
+    return float(10 ** where)
 
 
 def check_polarity(frequency, h):

@@ -10,6 +10,11 @@ from spar_measure.errors import MeasureError
 
 SAMPLES_PER_PERIOD = 1024
 
+# Power beside the fundamental and between the harmonics, against the
+# fundamental, above which the tone is taken to be off the frequency given.
+# A 51 Hz tone read as 50 Hz over two periods leaks about 2 % there.
+LEAK_BOUND = 1e-3
+
 
 def thd_pct(time, signal, f0, periods=2, harmonics=9):
     """THD in % over the last whole periods of a record, up to a harmonic."""
@@ -58,6 +63,16 @@ def thd_pct(time, signal, f0, periods=2, harmonics=9):
     if fundamental == 0:
         raise MeasureError(f"no tone at {f0:g} Hz")
     distortion = spectrum[periods * np.arange(2, harmonics + 1)]
+
+    # bins that are no harmonic, from the fundamental's neighbour to the last harmonic's
+    bins = np.arange(1, periods * harmonics + periods)
+    between = spectrum[bins[bins % periods != 0]]
+    leak = np.sqrt(np.sum(between ** 2)) / fundamental
+    if leak > LEAK_BOUND:
+        raise MeasureError(
+            f"{100 * leak:.3g} % of the fundamental lies between the harmonics of {f0:g} Hz, "
+            f"so the tone is not at {f0:g} Hz or the record has not settled"
+        )
     return float(100 * np.sqrt(np.sum(distortion ** 2)) / fundamental)
 
 

@@ -17,6 +17,7 @@ from spar_measure.response import check_polarity, corner_hz, dc_gain_db  # noqa:
 CASES   = os.path.join(ROOT, "tests", "cases")
 RAWS    = ("rc_lowpass_binary_raw.bin", "rc_lowpass_ascii_raw.txt")
 RC_FC   = 1000.0
+GRID_FC = 173.0
 
 
 def first_order(frequency, fc, gain=1.0):
@@ -56,6 +57,27 @@ class Corner(unittest.TestCase):
         frequency = np.logspace(-1, 4, 251)
         fc = corner_hz(frequency, butterworth3(frequency, 250.0))
         self.assertAlmostEqual(fc / 250.0, 1.0, delta=0.01)
+
+    def test_corner_between_grid_points(self):
+        # 173 Hz on a 10-point-a-decade grid from 1 Hz, whose points
+        # fall at 158.5 and 199.5 Hz
+        raw = read(os.path.join(CASES, "corner_grid_raw.txt"))
+        frequency = raw.vectors["frequency"]
+        for name in ("v(rc)", "v(bw)"):
+            with self.subTest(vector=name):
+                fc = corner_hz(frequency, raw.vectors[name])
+                self.assertAlmostEqual(fc / GRID_FC, 1.0, delta=1e-3)
+
+    def test_grid_starting_in_roll_off(self):
+        raw = read(os.path.join(CASES, "rolloff_grid_raw.txt"))
+        for name in ("v(rc)", "v(bw)"):
+            with self.subTest(vector=name), self.assertRaises(MeasureError):
+                corner_hz(raw.vectors["frequency"], raw.vectors[name])
+
+    def test_corner_is_half_power(self):
+        frequency = np.logspace(-1, 4, 251)
+        h = butterworth3(frequency, 250.0)
+        self.assertAlmostEqual(corner_hz(frequency, h) / 250.0, 1.0, delta=1e-5)
 
     def test_unsorted_input(self):
         frequency = np.logspace(0, 5, 51)

@@ -11,9 +11,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from spar_measure.errors import MeasureError  # noqa: E402
+from spar_measure.raw import read  # noqa: E402
 from spar_measure.thd import thd_pct  # noqa: E402
 
-F0 = 50.0
+CASES = os.path.join(ROOT, "tests", "cases")
+F0    = 50.0
 
 
 def uneven_time(periods, steps_per_period, seed):
@@ -58,7 +60,10 @@ class Distortion(unittest.TestCase):
         early = time < time[-1] - 2 / F0 - 0.1 / F0
         signal[early] += 0.02 * np.sin(2 * np.pi * 3 * F0 * time[early])
         self.assertLess(thd_pct(time, signal, F0, periods=2), 0.01)
-        self.assertGreater(thd_pct(time, signal, F0, periods=5), 1.0)
+
+        # A window that takes in the change is not one steady tone.
+        with self.assertRaises(MeasureError):
+            thd_pct(time, signal, F0, periods=5)
 
     def test_record_exactly_one_window(self):
         time = uneven_time(2, 300, seed=6)
@@ -68,6 +73,14 @@ class Distortion(unittest.TestCase):
         time = uneven_time(1.9, 300, seed=7)
         with self.assertRaises(MeasureError):
             thd_pct(time, tone(time, {3: 0.01}), F0, periods=2)
+
+    def test_tones_off_the_frequency(self):
+        raw = read(os.path.join(CASES, "off_tones_raw.bin"))
+        time = raw.vectors["time"]
+        self.assertAlmostEqual(thd_pct(time, raw.vectors["v(t50)"], F0), 2.236, delta=0.01)
+        for name in ("v(t51)", "v(t525)"):
+            with self.subTest(tone=name), self.assertRaises(MeasureError):
+                thd_pct(time, raw.vectors[name], F0)
 
     def test_bad_input(self):
         time = uneven_time(3, 100, seed=8)
