@@ -8,6 +8,11 @@
 * drain of (a) 100 to 180 mV off its source. The gain of about 75 dB keeps
 * the systematic offset under 0.1 mV, although out sits at the pass gate
 * (0.40 to 0.84 V) and mir at 0.26 to 0.38 V.
+* The drawn block splits each b section into 12.5 um units, which puts 24
+* drain junctions on out. ngspice's default gmin of 1 pS across each one
+* takes the extracted gain to 58 dB and the systematic offset to 0.34 mV
+* at tt and 0.70 mV at fast. With gmin at 1e-15 the extracted block and
+* this schematic both read 85 dB.
 
 *---------------------------------------------------------------------
 * Input pair
@@ -102,26 +107,5 @@ xc22  out   cz   sky130_fd_pr__cap_mim_m3_1  w=28 l=28
 xc23  out   cz   sky130_fd_pr__cap_mim_m3_1  w=28 l=28
 xc24  out   cz   sky130_fd_pr__cap_mim_m3_1  w=28 l=28
 xc25  out   cz   sky130_fd_pr__cap_mim_m3_1  w=28 l=28
-
-*---------------------------------------------------------------------
-* Wire load, estimated until drawn
-*---------------------------------------------------------------------
-cw1   inp   vss  8f
-cw2   inn   vss  8f
-cw3   tail  vss  5f
-cw4   mir   vss  8f
-cw5   out   vss  10f
-cw6   vdd   vss  10f
-cw7   p1s   vss  1f
-cw8   p2s   vss  1f
-cw9   p1x   vss  2f
-cw10  p2x   vss  2f
-cw11  n1s1  vss  1f
-cw12  n1s2  vss  1f
-cw13  n2s1  vss  1f
-cw14  n2s2  vss  1f
-cw15  n1x   vss  2f
-cw16  n2x   vss  2f
-cw17  cz    vss  2f
 
 .ends
