@@ -8,8 +8,8 @@
 
 * The bias block holds the reference diode that the divider mirrors.
 * Its copies end on VCM.
-xbias iref  vcm   vcm   vcm  vcm  vcm  vcm  vdd  0  bias
-xisd  iref  isrc  isnk  itimer  vdd  0  is_divider
+xbias iref  vcm   vcm   vcm  vcm  vcm  vcm  idiv  vdd  0  bias
+xisd  idiv  isrc  isnk  itimer  vdd  0  is_divider
 vist  isrc  stop  0
 visb  sbot  isnk  0
 xpgen clk mode sen p1 p1e p2 p2e ps psb sample enable vdd 0  phase_gen

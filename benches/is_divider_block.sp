@@ -35,12 +35,12 @@ vsnk   isnk  0     pwl(0 {vsnk} 8m {vsnk} 8.05m {vleak}
 +                      11m 0.35 11.05m 0.45  12m 0.45 12.05m 0.55
 +                      13m 0.55 13.05m 0.65)
 
-* The bias block holds the reference diode that the divider mirrors.
-* It has a supply of its own, so that VDD's current is the divider's,
-* and its copies end on VCM.
+* The bias block holds the reference diode and the divider's first
+* stage, which feeds pgate. It has a supply of its own, so that VDD's
+* current is the divider's, and its other copies end on VCM.
 vddb   vddb  0     pwl(0 0 {tramp} {vdd})
 vvcm   vcm   0     {vcm}
-xbias  iref  vcm   vcm   vcm   vcm   vcm   vcm   vddb  0  bias
+xbias  iref  vcm   vcm   vcm   vcm   vcm   vcm   pgate vddb  0  bias
 
 * the clock guard's timer, at the middle of its sawtooth
 vtim   itimer 0    0.15
@@ -48,7 +48,7 @@ vtim   itimer 0    0.15
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdut  iref isrc isnk itimer vdd 0  is_divider
+xdut  pgate isrc isnk itimer vdd 0  is_divider
 
 *----------------------------------------------------------------
 * Measurements

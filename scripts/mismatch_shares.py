@@ -40,8 +40,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # (subcircuit, instance) patterns, first match wins; "" is the top level
 RULES = [
     ("bias",       r"x(ref\d+|ik)[a-d]\d?",     "kcopy"),
+    ("bias",       r"xdiv[ab]\d?",              "first"),
     ("bias",       r".*",                       "rest"),
-    ("is_divider", r"xcp[ab]\d?",               "first"),
     ("is_divider", r"xpd\d+[ab]\d?",            "pdiode"),
     ("is_divider", r"xsrc[ab]\d?",              "source"),
     ("is_divider", r"xfd[ab]\d?",               "feed"),
@@ -62,7 +62,7 @@ GROUPS = ("kcopy", *DIVIDER, "ota", "sc", "replica", "guard", "vcm", "ladder", "
 
 NAMES = {
     "kcopy":   "k:1 copy and the reference diode (bias xik, xref)",
-    "first":   "Is divider, first stage Iref/10 (xcp)",
+    "first":   "Is divider, first stage Iref/10 (bias xdiv)",
     "pdiode":  "Is divider, PMOS diode (xpd)",
     "source":  "Is divider, source output (xsrc)",
     "feed":    "Is divider, sink feed (xfd)",
@@ -85,6 +85,36 @@ LAYER2 = {"all": GROUPS, "balance": ("replica", "guard", "ota"), "kcopy": ("kcop
           "others": ("vcm", "rest")}
 
 
+# Extraction renames the drawn bias block's devices, so its copies are
+# also found by their series chain from the output down to vss.
+CHAINS = {"iref": "kcopy", "ik": "kcopy", "idiv": "first"}
+
+
+def chains_of(text):
+    """The group of each device in a chain of the bias block that ends on one of CHAINS."""
+    pins, subckt = {}, ""
+    for line in text.splitlines():
+        if match := SUBCKT.match(line):
+            subckt = match[1].lower()
+        elif re.match(r"^\.ends\b", line, re.I):
+            subckt = ""
+        elif subckt == "bias" and (match := KIT.match(line)):
+            drain, _, source = line.split()[1:4]
+            pins[match[1]] = (drain.lower(), source.lower())
+    groups = {}
+    for output, group in CHAINS.items():
+        ends = [output]
+        while ends:
+            net = ends.pop()
+            for name, (drain, source) in pins.items():
+                if name not in groups and net in (drain, source):
+                    groups[name] = group
+                    other = source if drain == net else drain
+                    if other != "vss":
+                        ends.append(other)
+    return groups
+
+
 def group_of(subckt, instance):
     for pattern, name, group in RULES:
         if re.fullmatch(pattern, subckt, re.I) and re.fullmatch(name, instance, re.I):
@@ -94,7 +124,7 @@ def group_of(subckt, instance):
 
 def masked(text):
     """The netlist with every kit device's mult and every FDDTA's mm set by its group's parameter."""
-    lines, subckt = [], ""
+    lines, subckt, chains = [], "", chains_of(text)
     for line in text.splitlines():
         if match := SUBCKT.match(line):
             subckt = match[1].lower()
@@ -104,7 +134,8 @@ def masked(text):
             subckt = ""
         elif match := KIT.match(line):
             own = subckt in ("fddta", "fddta_inv")
-            line += " mult={mm}" if own else f" mult={{mm_{group_of(subckt, match[1])}}}"
+            group = (subckt == "bias" and chains.get(match[1])) or group_of(subckt, match[1])
+            line += " mult={mm}" if own else f" mult={{mm_{group}}}"
         elif match := OWN.match(line):
             line += " mm={mm}" if subckt in ("fddta", "fddta_inv") else f" mm={{mm_{group_of(subckt, match[1])}}}"
         lines.append(line)

@@ -1,7 +1,7 @@
 *---------------------------------------------------------------------
 * bias.spice  Reference current copies for the tuning loop
 *---------------------------------------------------------------------
-.subckt bias iref rtop rbot ik tail sdn spu vdd vss
+.subckt bias iref rtop rbot ik tail sdn spu idiv vdd vss
 
 * Every matched copy is a self-cascode unit. The long device (a) sets the current
 * and the wide device (b) holds its drain near 80 mV. The kit's long devices lose
@@ -85,6 +85,11 @@ xika1     ik0s    iref   vss     vss  sky130_fd_pr__nfet_01v8  w=10   l=20  ad=2
 xika2     ik0     iref   ik0s    vss  sky130_fd_pr__nfet_01v8  w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
 xikb      ik      iref   ik0     vss  sky130_fd_pr__nfet_01v8  w=20   l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
 
+* Is copy, one unit, 10 nA into the divider's PMOS diode
+xdiva1    divs    iref   vss     vss  sky130_fd_pr__nfet_01v8  w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
+xdiva2    div     iref   divs    vss  sky130_fd_pr__nfet_01v8  w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
+xdivb     idiv    iref   div     vss  sky130_fd_pr__nfet_01v8  w=20   l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58
+
 * PMOS diode feed, ten units
 xfeed1a1  feed1s  iref   vss     vss  sky130_fd_pr__nfet_01v8  w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
 xfeed1a2  feed1   iref   feed1s  vss  sky130_fd_pr__nfet_01v8  w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58
@@ -145,86 +150,5 @@ xtail4    tail    pgate  tail3   vdd  sky130_fd_pr__pfet_01v8  w=1    l=20  ad=0
 * stack of two for the 1:20 ratio
 xspu1     spu1    pgate  vdd     vdd  sky130_fd_pr__pfet_01v8  w=3    l=20  ad=0.87  as=0.87  pd=6.58   ps=6.58
 xspu2     spu     pgate  spu1    vdd  sky130_fd_pr__pfet_01v8  w=3    l=20  ad=0.87  as=0.87  pd=6.58   ps=6.58
-
-*---------------------------------------------------------------------
-* Wire load, estimated until drawn
-*---------------------------------------------------------------------
-cw1      iref   vss    5f
-cw2      rtop   vss    3f
-cw3      rbot   vss    3f
-cw4      ik     vss    3f
-cw5      tail   vss    2f
-cw6      sdn    vss    2f
-cw7      spu    vss    2f
-cw8      pgate  vss    4f
-cw9      pdio    vss    1f
-cw10     ptop    vss    1f
-cw11     ik0     vss    1f
-cw12     vdd    vss    5f
-cw13     ref1    vss    1f
-cw14     ref2    vss    1f
-cw15     ref3    vss    1f
-cw16     ref4    vss    1f
-cw17     ref5    vss    1f
-cw18     ref6    vss    1f
-cw19     ref7    vss    1f
-cw20     ref8    vss    1f
-cw21     ref9    vss    1f
-cw22     ref10   vss    1f
-cw23     bot1    vss    1f
-cw24     bot2    vss    1f
-cw25     bot3    vss    1f
-cw26     bot4    vss    1f
-cw27     bot5    vss    1f
-cw28     bot6    vss    1f
-cw29     bot7    vss    1f
-cw30     bot8    vss    1f
-cw31     bot9    vss    1f
-cw32     bot10   vss    1f
-cw33     feed1   vss    1f
-cw34     feed2   vss    1f
-cw35     feed3   vss    1f
-cw36     feed4   vss    1f
-cw37     feed5   vss    1f
-cw38     feed6   vss    1f
-cw39     feed7   vss    1f
-cw40     feed8   vss    1f
-cw41     feed9   vss    1f
-cw42     feed10  vss    1f
-cw43     tail1   vss    1f
-cw44     tail2   vss    1f
-cw45     tail3   vss    1f
-cw46     spu1    vss    1f
-cw47     ref1s   vss    1f
-cw48     ref2s   vss    1f
-cw49     ref3s   vss    1f
-cw50     ref4s   vss    1f
-cw51     ref5s   vss    1f
-cw52     ref6s   vss    1f
-cw53     ref7s   vss    1f
-cw54     ref8s   vss    1f
-cw55     ref9s   vss    1f
-cw56     ref10s  vss    1f
-cw57     bot1s   vss    1f
-cw58     bot2s   vss    1f
-cw59     bot3s   vss    1f
-cw60     bot4s   vss    1f
-cw61     bot5s   vss    1f
-cw62     bot6s   vss    1f
-cw63     bot7s   vss    1f
-cw64     bot8s   vss    1f
-cw65     bot9s   vss    1f
-cw66     bot10s  vss    1f
-cw67     ik0s    vss    1f
-cw68     feed1s  vss    1f
-cw69     feed2s  vss    1f
-cw70     feed3s  vss    1f
-cw71     feed4s  vss    1f
-cw72     feed5s  vss    1f
-cw73     feed6s  vss    1f
-cw74     feed7s  vss    1f
-cw75     feed8s  vss    1f
-cw76     feed9s  vss    1f
-cw77     feed10s vss    1f
 
 .ends

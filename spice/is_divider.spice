@@ -1,7 +1,7 @@
 *---------------------------------------------------------------------
-* is_divider.spice  Reference current divided by 200 for the SC resistor
+* is_divider.spice  Is copy divided by 20 for the SC resistor
 *---------------------------------------------------------------------
-.subckt is_divider iref isrc isnk itimer vdd vss
+.subckt is_divider pgate isrc isnk itimer vdd vss
 
 * Each ratio is a count of identical parallel self-cascode units, because
 * a series string does not divide current exactly in this kit.
@@ -12,18 +12,11 @@
 * narrow and short.
 
 *---------------------------------------------------------------------
-* First divider, Iref/10
-*---------------------------------------------------------------------
-
-* one unit of the reference diode, 10 nA into the PMOS diode
-* same unit as the diode in bias.spice, two 10/20 under 20/4
-xcpa1    cpxs   iref   vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=20   ad=2.9   as=2.9   pd=20.58  ps=20.58
-xcpa2    cpx    iref   cpxs   vss  sky130_fd_pr__nfet_01v8     w=10   l=20   ad=2.9   as=2.9   pd=20.58  ps=20.58
-xcpb     pgate  iref   cpx    vss  sky130_fd_pr__nfet_01v8     w=20   l=4    ad=5.8   as=5.8   pd=40.58  ps=40.58
-
-*---------------------------------------------------------------------
 * Second divider, Iref/200
 *---------------------------------------------------------------------
+
+* pgate takes Iref/10 from the first divider, a unit of the bias
+* block's matched array.
 
 * PMOS diode, twenty units at 0.5 nA
 * a: 100 um2 for matching, deep weak inversion at 0.5 nA
@@ -100,41 +93,38 @@ xsnb     isnk   ngate  sn3    vss  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.5  ad=
 *---------------------------------------------------------------------
 * Wire load, estimated until drawn
 *---------------------------------------------------------------------
-cw1      iref   vss    2f
-cw2      pgate  vss    6f
-cw3      ngate  vss    2f
-cw4      isrc   vss    2f
-cw5      isnk   vss    2f
-cw6      cpx    vss    1f
-cw7      srcx   vss    1f
-cw8      fdx    vss    1f
-cw9      nd1    vss    1f
-cw10     nd2    vss    1f
-cw11     nd3    vss    1f
-cw12     sn1    vss    1f
-cw13     sn2    vss    1f
-cw14     sn3    vss    1f
-cw15     pd1    vss    1f
-cw16     pd2    vss    1f
-cw17     pd3    vss    1f
-cw18     pd4    vss    1f
-cw19     pd5    vss    1f
-cw20     pd6    vss    1f
-cw21     pd7    vss    1f
-cw22     pd8    vss    1f
-cw23     pd9    vss    1f
-cw24     pd10   vss    1f
-cw25     pd11   vss    1f
-cw26     pd12   vss    1f
-cw27     pd13   vss    1f
-cw28     pd14   vss    1f
-cw29     pd15   vss    1f
-cw30     pd16   vss    1f
-cw31     pd17   vss    1f
-cw32     pd18   vss    1f
-cw33     pd19   vss    1f
-cw34     pd20   vss    1f
-cw35     cpxs   vss    1f
-cw36     tmx    vss    1f
+cw1      pgate  vss    6f
+cw2      ngate  vss    2f
+cw3      isrc   vss    2f
+cw4      isnk   vss    2f
+cw5      srcx   vss    1f
+cw6      fdx    vss    1f
+cw7      nd1    vss    1f
+cw8      nd2    vss    1f
+cw9      nd3    vss    1f
+cw10     sn1    vss    1f
+cw11     sn2    vss    1f
+cw12     sn3    vss    1f
+cw13     pd1    vss    1f
+cw14     pd2    vss    1f
+cw15     pd3    vss    1f
+cw16     pd4    vss    1f
+cw17     pd5    vss    1f
+cw18     pd6    vss    1f
+cw19     pd7    vss    1f
+cw20     pd8    vss    1f
+cw21     pd9    vss    1f
+cw22     pd10   vss    1f
+cw23     pd11   vss    1f
+cw24     pd12   vss    1f
+cw25     pd13   vss    1f
+cw26     pd14   vss    1f
+cw27     pd15   vss    1f
+cw28     pd16   vss    1f
+cw29     pd17   vss    1f
+cw30     pd18   vss    1f
+cw31     pd19   vss    1f
+cw32     pd20   vss    1f
+cw33     tmx    vss    1f
 
 .ends

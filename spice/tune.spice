@@ -12,7 +12,7 @@ xopen vddl vcm pg pg iref clk mode vdd vss  tune_open
 *----------------------------------------------------------------
 * Reference copies
 *----------------------------------------------------------------
-xbias iref rtopc rbotc rp tail sdn snode vdd vss  bias
+xbias iref rtopc rbotc rp tail sdn snode idiv vdd vss  bias
 
 * The R copies are cut at their outputs in clock mode. A switch there
 * carries the copy's current without joining R, since R is fed by a
@@ -34,7 +34,7 @@ xrb  vcm  rbot vss  sky130_fd_pr__res_high_po w=1 l=460.6
 *----------------------------------------------------------------
 * Is = Iref/200 across the switched-capacitor pair gives the held
 * htop - hbot = Is/(fclk*Cs) on the replica's port 1.
-xisd  iref isrc isnk itimer vdd vss  is_divider
+xisd  idiv isrc isnk itimer vdd vss  is_divider
 xpgen clk mode sen p1 p1e p2 p2e ps psb sample enable vdd vss  phase_gen
 xsc   isrc isnk vcm htop hbot p1 p1e p2 p2e ps psb lost vss  sc_ref
 
