@@ -23,8 +23,9 @@ typical-clock: layout venv
 	$(CLK_SIM) ac step clock_path --corner tt -j 3
 
 # unit tests of the scripts, then the whole sign-off on every
-# configuration, the clock mode's first for its long clocked runs
-CONFIGS := $(CLK_CONFIG) $(CONFIG) signoff/fddta.toml
+# configuration, the clock mode's first for its long clocked runs, then
+# the drawn blocks' own
+CONFIGS := $(CLK_CONFIG) $(CONFIG) signoff/fddta.toml signoff/ota5t.toml signoff/bias.toml signoff/ladder_caps.toml
 
 test: layout venv
 	$(PYTHON) -m unittest discover -s tests -v
