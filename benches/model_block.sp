@@ -11,8 +11,11 @@
 *----------------------------------------------------------------
 * Supplies
 *----------------------------------------------------------------
-* vddl_loop is the rail that the tuning loop settled to in this run.
-vddl   vddl    0        {vddl_loop}
+* vddl_loop is the rail that the tuning loop settled to in this run,
+* and vdl moves it. vdut carries the device's own rail current.
+vrail  rail    0        {vddl_loop}
+vdl    vddl    rail     0
+vdut   vddl    vdutl    0
 
 *----------------------------------------------------------------
 * Common-mode level
@@ -25,10 +28,11 @@ xvcm   vcm vcm vcm vcm vcm vcm vddl 0  fddta
 * Drive for the device under test
 *----------------------------------------------------------------
 vid    vid     0        0
+vic    vic     0        0
 vod    vod     0        0
 voc    voc     0        0
-bpp    drvpp   0        v = v(vcm) + 0.5*v(vid)
-bpn    inpn    0        v = v(vcm) - 0.5*v(vid)
+bpp    drvpp   0        v = v(vcm) + v(vic) + 0.5*v(vid)
+bpn    inpn    0        v = v(vcm) + v(vic) - 0.5*v(vid)
 bnp    innp    0        v = v(vcm)
 bnn    innn    0        v = v(vcm)
 vcin   inpp    drvpp    dc 0 ac 0
@@ -42,7 +46,7 @@ von    outn    drvon    dc 0
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdut   inpp inpn innp innn outp outn vddl 0  fddta
+xdut   inpp inpn innp innn outp outn vdutl 0  fddta
 
 *----------------------------------------------------------------
 * Measurements
@@ -62,7 +66,31 @@ write model_block_gm.raw vin iod vcm_block
 dc vid -60m 60m 2m
 let vin = v(vid)
 let iod = i(vop) - i(von)
-write model_block_wide.raw vin iod
+let ioc = i(vop) + i(von)
+write model_block_wide.raw vin iod ioc
+
+* port 1 at overload
+dc vid -400m 400m 400m
+let vin = v(vid)
+let iod = i(vop) - i(von)
+write model_block_overload.raw vin iod
+
+* port 1 about input common modes 20 mV either side of VCM
+dc vid -1m 1m 1m vic -20m 20m 10m
+let vin = v(vid)
+let vcmin = v(vic)
+let iod = i(vop) - i(von)
+let ioc = i(vop) + i(von)
+write model_block_cm.raw vin vcmin iod ioc
+
+* rail 10 mV either side of the loop's
+dc vid -1m 1m 1m vdl -10m 10m 10m
+let vin = v(vid)
+let vrail = v(vddl)
+let iod = i(vop) - i(von)
+let idd = i(vdut)
+let vcm_block = v(vcm)
+write model_block_rail.raw vin vrail iod idd vcm_block
 
 * differential output
 dc vod -1m 1m 0.5m

@@ -5,10 +5,11 @@
 *----------------------------------------------------------------
 * Netlist
 *----------------------------------------------------------------
-* The ladder copy and the model card are written by model_bench.py
+* The filter copy and the model card are written by model_bench.py
 * into the run folder, with the parameters fitted in the same run.
 .include $SIGNOFF_HEADER
-.include $SIGNOFF_DIR/ladder_model.spice
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_DIR/filter_model.spice
 .include $SIGNOFF_DIR/fddta_model.spice
 .include $ROOT/benches/drive.spice
 

@@ -8,6 +8,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/tune.spice
+.include $ROOT/spice/ladder.spice
 .include $ROOT/benches/held.spice
 
 *----------------------------------------------------------------
@@ -28,7 +29,8 @@ xref  clk  mode vcm xtune.xopen.htop xtune.xopen.hbot vr dcm vdd xtune.xopen.sno
 *----------------------------------------------------------------
 xtune vddl vcm iref clk mode vdd 0  tune
 
-* rail wiring to the ladder, as in the top cell
+* The ladder, inputs on VCM, loads the rail as in the top cell.
+xlad  vcm  vcm  lp   ln   vddl 0  ladder
 cwl   vddl 0    50f
 
 *----------------------------------------------------------------

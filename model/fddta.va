@@ -1,5 +1,5 @@
 //---------------------------------------------------------------------
-// fddta.va  FDDTA model with the sinh transfer
+// fddta.va  FDDTA model with the sinh transfer and its rail
 //---------------------------------------------------------------------
 `include "disciplines.vams"
 
@@ -10,49 +10,89 @@ module fddta_va(inpp, inpn, innp, innn, outp, outn, vddl, vss);
     //----------------------------------------------------------------
     // Parameters
     //----------------------------------------------------------------
-    // transfer
-    parameter real gm   = 33.3e-9  from (0:inf);
-    parameter real vs   = 0.163    from (0:inf);
-    parameter real vos  = 0.0;
+    // transfer at the fitted rail vddl0
+    parameter real gm    = 33.3e-9  from (0:inf);
+    parameter real n     = 3.15     from (0:inf);
+    parameter real vos   = 0.0;
+    parameter real kcm   = 0.0;
+    parameter real ilim  = 1e-6     from (0:inf);
+
+    // rail
+    parameter real vddl0 = 1.34     from (0:inf);
+    parameter real vg    = 0.1      from (0:inf);
+    parameter real idd0  = 0.0      from [0:inf);
+    parameter real vgd   = 0.1      from (0:inf);
 
     // outputs
-    parameter real go   = 0.18e-9;
-    parameter real gcm  = 66e-9    from [0:inf);
-    parameter real vcm  = 0.47;
+    parameter real go    = 0.18e-9;
+    parameter real gcm   = 66e-9    from [0:inf);
+    parameter real vcm   = 0.47;
+    parameter real dvcm  = 0.0;
+    parameter real gmc   = 0.0;
+    parameter real e2    = 0.0;
 
     // ports
-    parameter real cin  = 0.49e-12 from [0:inf);
-    parameter real cout = 0.82e-12 from [0:inf);
+    parameter real cin   = 0.49e-12 from [0:inf);
+    parameter real cout  = 0.82e-12 from [0:inf);
 
-    real isc, i1, i2, iod, vocm;
+    real vs, rail, scale, trip, vc1, vc2, vd1, vd2, isc1, isc2, law, knee, iod, ioc, vocm;
 
     analog begin
         //------------------------------------------------------------
+        // Rail
+        //------------------------------------------------------------
+        // Every current of the weak-inversion inverters follows the rail
+        // exponentially, and the trip point follows it linearly. The
+        // currents bottom out at a thousandth of their working level, so
+        // that the outputs never float while the rail is down.
+        rail  = V(vddl, vss);
+        scale = (limexp((rail - vddl0)/vg) + 1e-3)/1.001;
+        trip  = vcm + dvcm*(rail - vddl0);
+        I(vddl, vss) <+ idd0*limexp((rail - vddl0)/vgd);
+
+        //------------------------------------------------------------
         // Transfer
         //------------------------------------------------------------
-        // Iop - Ion = Isc*[sinh((vd1 - vos)/Vs) - sinh(vd2/Vs)]
-        isc = gm*vs;
-        i1  = isc*sinh((V(inpp, inpn) - vos)/vs);
-        i2  = isc*sinh(V(innp, innn)/vs);
-        iod = i1 - i2;
+        // Iop - Ion = Isc*[sinh((vd1 - vos)/Vs) - sinh(vd2/Vs)], with
+        // Vs = 2 n UT. Each port's Isc moves with its input common mode,
+        // exponentially so that it never changes sign far from the trip
+        // point, as at power-up.
+        vs   = 2*n*$vt;
+        vd1  = V(inpp, inpn) - vos;
+        vd2  = V(innp, innn);
+        vc1  = 0.5*(V(inpp, vss) + V(inpn, vss)) - trip;
+        vc2  = 0.5*(V(innp, vss) + V(innn, vss)) - trip;
+        isc1 = gm*vs*scale*limexp(kcm*vc1);
+        isc2 = gm*vs*scale*limexp(kcm*vc2);
+
+        // The sinh bends over to the strings' overload current. A fourth-
+        // order knee leaves the small-signal cubic, and so the THD, alone.
+        // sinh through limexp, so that Newton's trial steps cannot overflow
+        law = 0.5*isc1*(limexp(vd1/vs) - limexp(-vd1/vs))
+            - 0.5*isc2*(limexp(vd2/vs) - limexp(-vd2/vs));
+        knee = law*law/(ilim*scale*ilim*scale);
+        iod = law/sqrt(sqrt(1 + knee*knee));
+
+        // common-mode current of the input inverters, even in each port
+        ioc = scale*(gmc*(vc1 + vc2) + e2*(vd1*vd1 + vd2*vd2));
 
         // A contribution flows into the model at its first node, so
         // the current delivered at each output is the negated value.
-        I(outp, vss) <+ -0.5*iod;
-        I(outn, vss) <+  0.5*iod;
+        I(outp, vss) <+ -0.5*iod - 0.5*ioc;
+        I(outn, vss) <+  0.5*iod - 0.5*ioc;
 
         //------------------------------------------------------------
         // Output loads
         //------------------------------------------------------------
         // differential conductance, Iop - Ion = -go*(Voutp - Voutn)
-        I(outp, outn) <+ 0.5*go*V(outp, outn);
+        I(outp, outn) <+ 0.5*go*scale*V(outp, outn);
 
         // The common-mode conductance sees only the mean of the two
         // outputs, since the self-connected and cross-coupled loads
         // cancel for a differential signal.
         vocm = 0.5*(V(outp, vss) + V(outn, vss));
-        I(outp, vss) <+ gcm*(vocm - vcm);
-        I(outn, vss) <+ gcm*(vocm - vcm);
+        I(outp, vss) <+ gcm*scale*(vocm - trip);
+        I(outn, vss) <+ gcm*scale*(vocm - trip);
 
         //------------------------------------------------------------
         // Port capacitances
