@@ -905,3 +905,139 @@ the clock stopped, tied them to VCM, and the two fought through the weak
 VCM bank. The SC nodes are now left to the clamps, and the hold's preset
 is let go at 49.75 periods, after the first samples that the guard lets
 through have pulled the SC nodes onto it.
+
+8. Drawn blocks
+===============
+
+8.1 Error OTA
+-------------
+
+layout/ota5t.tcl places the NMOS mirror and the PMOS pair in two tap rings
+side by side, the PMOS ring in its own well, with the MIM array of the
+pass-gate capacitor above them. Each matched section is split into parallel
+units in point-symmetric columns with a dummy at both ends of every column:
+the mirror's long section as 15/20 units, its wide section as 12.5/1, the
+pair's long section as 20/20 and its wide section as 12.5/2. The zero
+string and its bypass switch sit in the last PMOS column. The cell is
+47,445 um2 with 4,704 fF of extracted wiring (ota5t.area_um2 and
+ota5t.wiring_fF, signoff run of the OTA's configuration), of which 1,760 fF
+lie between cz and out, about 70 fF a plate on top of the 25 MIM devices.
+
+Over 30 slow samples the extracted OTA's offset is -0.006 mV on average
+with sigma 0.232 mV and a worst sample of +0.476 mV, against 0.233 mV and
+-0.553 mV on the schematic (ota_offset row of the same run).
+
+The extracted OTA reads 58 dB of gain where its schematic reads 76 dB
+(ota5t_block at tt, slow and fast, extracted and --schematic). The wide
+sections drawn as 12.5 um units put 24 drain junctions on out where the
+schematic has two, and ngspice puts its default gmin of 1 pS across each
+junction. Splitting only the wide devices of the schematic into 1, 2, 4, 8
+and 16 units gave 76.5, 74.0, 70.6, 66.3 and 61.2 dB, and with gmin at
+1e-15 the extracted block and the schematic both read 85 dB (82 dB at
+slow). The configurations keep ngspice's default gmin, so every figure of
+the filter carries this loss: the OTA's systematic offset reads 0.34 mV at
+tt and 0.70 mV at fast, and at fast 2 of 30 samples exceed 1 mV. The
+ota_offset row is judged at slow, where the systematic part is 0.03 mV.
+
+The failures met while drawing:
+
+- Full-height dummy ties in the narrow L = 1 and L = 2 columns merged over
+  the shared tap band into metal1 wider than 3 um, which needs 0.28 um to
+  the next gate contact (m1.3ab). The rail terminals and dummies are now
+  tied with 1 um strips.
+- Each device's units sit in two columns, so the inner nodes of the
+  self-cascodes were two nets each and LVS failed. Those nodes have buses
+  of their own.
+- The device generator centres a multi-plate MIM array on its origin, so
+  the script moves the array by its bounding box.
+
+8.2 Bias
+--------
+
+layout/bias.tcl places every matched NMOS copy as a self-cascode unit in
+four columns of eight with a dummy unit at each end: the reference diode,
+the R bottom sinks and the PMOS feed as five point-symmetric pairs each,
+and the k:1 copy and the Is divider's first-stage copy as the pair nearest
+the centre, half a pitch off it. The first-stage copy moved from the
+divider into the bias block for this (port idiv), and the divider now
+takes its PMOS diode's gate as a port; the filter's figures did not move
+(ac, is_divider_block and bias_block identical at tt, held_vr -0.2009
+against -0.1986 %). The PMOS diode and the resistor top source are 14/8
+halves in the order P T T P with dummies, and their cascodes, the tail and
+the pull-up stacks sit in the column beside them. The cell is 36,322 um2
+with 1,524 fF of wiring (signoff run of the bias configuration).
+
+The k:1 ratio reads 10.0012, 10.0014 and 10.0007 extracted at tt, slow and
+fast (k_ratio row), against 10.0011, 10.0014 and 10.0007 on the schematic.
+Over 30 samples of the extracted block its sigma is 0.40, 0.43 and 0.36 %,
+so the row's 1 % is judged on the nominal block, not on every sample. The
+tail and pull-up copies come out about 3 % below the schematic.
+
+The failures met while drawing:
+
+- Magic's latch-up rules found N diffusion up to 51 um from a tap in the
+  NMOS rows. Each column now has a tap band between its two long devices,
+  without metal1, so the row wiring crosses it.
+- The 28/8 sources drawn as four 7 um fingers set pgate 6 mV above the
+  schematic and the tail and pull-up copies 8 % low. Each half is one 14/8
+  finger now.
+- The 32/20 start-up sink drawn as four 8/20 fingers lost 1.9 % of its
+  current. Two 16/20 fingers lose 0.17 to 1.0 %.
+
+8.3 Ladder capacitors
+---------------------
+
+The ladder's floating capacitors are a cell of their own (ladder_caps),
+so that they can be drawn. Its 26 MIM unit plates sit in a 3 x 9
+common-centroid core inside a ring of dummy plates on the same pitch
+(31.64 x 41.78 um). Every half of every capacitor has its centroid at the
+array's centre, and the centre site holds a dummy because each half has an
+odd number of plates. The dummies are shorted and tied to the substrate.
+Wiring runs in channels between the rows, with grounded tracks between the
+nodes, so that it adds to each node's own capacitance rather than coupling
+one node into another (at most 5 fF between different nodes). The cell is
+77,980 um2 with 1,132 fF of wiring.
+
+The table below gives the differential capacitances, each side's bottom
+plates counted half (ladder_caps_block, extracted, at tt, slow and fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C1 (pF)
+     - C2 (pF)
+     - C3 (pF)
+     - C2/C1
+     - C3/C1
+   * - tt
+     - 10.035
+     - 20.921
+     - 9.759
+     - 2.0847
+     - 0.97246
+   * - slow
+     - 11.248
+     - 23.463
+     - 10.938
+     - 2.0861
+     - 0.97247
+   * - fast
+     - 8.888
+     - 18.516
+     - 8.643
+     - 2.0833
+     - 0.97247
+
+The failures met while drawing:
+
+- A MIM's bottom plate needs 1.2 um to other metal3 and 1.34 um to
+  unrelated metal3 (capm.2b_a, capm.11), so the tracks sit 1.4 um from the
+  plates.
+- Magic extracts metal4 over metal3 inside the capm at 84 aF/um2 although
+  the capm lies between them. With the generator's full top contact this
+  added about 4 % to each capacitor; the plates now have the narrowest top
+  contact, which leaves under 1 fF a plate.
+- In the first cut, tracks of different nodes ran side by side and n1n to
+  n2p and n2n to outp each picked up 68 fF. Grounded tracks now separate
+  the nodes.
