@@ -80,7 +80,7 @@ def write_model_filter(folder):
 
 
 CARD_KEYS = ("gm", "n", "vos", "kcm", "ilim", "vddl0", "vg", "idd0", "vgd",
-             "go", "gcm", "vcm", "dvcm", "gmc", "e2", "cin", "cout")
+             "go", "gcm", "vcm", "dvcm", "gmc", "e2", "e2o", "cin", "cout")
 
 
 def write_model_card(folder, fit, corner):
@@ -155,9 +155,11 @@ def fit_block(runner, vddl, temperature):
     fit["vs"] = 1 / math.sqrt(6 * fit["c3_c1"])
     fit["n"] = fit["vs"] / (2 * thermal_voltage(temperature))
 
-    # even output current of the port, ioc = e2 vd^2
-    even = vector(wide, "ioc") - vector(wide, "ioc")[centre]
-    fit["e2"] = float(np.sum(even * x ** 2) / np.sum(x ** 4))
+    # even output current of the port, ioc = e2 vd^2, and of the loads
+    # against the output pair, ioc = e2o vod^2
+    fit["e2"] = even_coefficient(x, vector(wide, "ioc"))
+    loads = raws["model_block_outwide.raw"]
+    fit["e2o"] = even_coefficient(vector(loads, "vout"), vector(loads, "ioc"))
 
     # Overload: the limit that makes law/(1 + (law/ilim)^4)^(1/4) meet the
     # strings' current at the sweep's ends. No limit is fitted when the
@@ -207,6 +209,12 @@ def fit_block(runner, vddl, temperature):
         raise MeasureError("fit out of range: " + ", ".join(f"{key} {fit[key]:.3g}" for key in
                                                             ("gm", "gcm", "cin", "cout", "vg", "vgd", "idd0")))
     return fit
+
+
+def even_coefficient(x, current):
+    """a in current - current(0) = a x^2, by least squares."""
+    even = current - current[np.argmin(np.abs(x))]
+    return float(np.sum(even * x ** 2) / np.sum(x ** 4))
 
 
 def thermal_voltage(temperature):
@@ -312,6 +320,7 @@ def model_runs(runner, corner, typical, sweep, hold):
                "vos_mv": 1e3 * fit["vos"], "go_ns": 1e9 * fit["go"], "gcm_ns": 1e9 * fit["gcm"],
                "vcm_model_v": fit["vcm"], "cin_ff": 1e15 * fit["cin"], "cout_ff": 1e15 * fit["cout"],
                "kcm_pct_per_10mv": fit["kcm"], "gmc_ns": 1e9 * fit["gmc"], "e2_na_per_v2": 1e9 * fit["e2"],
+               "e2o_na_per_v2": 1e9 * fit["e2o"],
                "ilim_na": 1e9 * fit["ilim"], "vg_mv": 1e3 * fit["vg"], "idd_na": 1e9 * fit["idd0"],
                "vgd_mv": 1e3 * fit["vgd"], "dvcm": fit["dvcm"]}
     figures["fc_model_hz"] = corner_of(runner.run("model_ac.sp", "model_ac", **loop)["model_ac.raw"])

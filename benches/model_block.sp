@@ -98,6 +98,12 @@ let vout = v(vod)
 let iod = i(vop) - i(von)
 write model_block_go.raw vout iod
 
+* differential output over +-60 mV
+dc vod -60m 60m 2m
+let vout = v(vod)
+let ioc = i(vop) + i(von)
+write model_block_outwide.raw vout ioc
+
 * output common mode
 dc voc -5m 5m 2.5m
 let vout = v(voc)

@@ -30,6 +30,7 @@ module fddta_va(inpp, inpn, innp, innn, outp, outn, vddl, vss);
     parameter real dvcm  = 0.0;
     parameter real gmc   = 0.0;
     parameter real e2    = 0.0;
+    parameter real e2o   = 0.0;
 
     // ports
     parameter real cin   = 0.49e-12 from [0:inf);
@@ -73,8 +74,9 @@ module fddta_va(inpp, inpn, innp, innn, outp, outn, vddl, vss);
         knee = law*law/(ilim*scale*ilim*scale);
         iod = law/sqrt(sqrt(1 + knee*knee));
 
-        // common-mode current of the input inverters, even in each port
-        ioc = scale*(gmc*(vc1 + vc2) + e2*(vd1*vd1 + vd2*vd2));
+        // common-mode current, even in each port's input and in the
+        // output pair through the loads
+        ioc = scale*(gmc*(vc1 + vc2) + e2*(vd1*vd1 + vd2*vd2) + e2o*V(outp, outn)*V(outp, outn));
 
         // A contribution flows into the model at its first node, so
         // the current delivered at each output is the negated value.
