@@ -37,6 +37,9 @@ SWEEP_MVPP      = range(50, 401, 50)
 TRANSISTOR_MVPP = (100, 200)
 JOBS            = 2
 
+# where the model's even common-mode currents bend over
+EVEN_KNEE_V     = 0.3
+
 # the model's own loop settled when VDDL moves less than this over the
 # last two windows of the ramp run, and its operating point as close
 SETTLED_V       = 1e-3
@@ -80,7 +83,7 @@ def write_model_filter(folder):
 
 
 CARD_KEYS = ("gm", "n", "vos", "kcm", "ilim", "vddl0", "vg", "idd0", "vgd",
-             "go", "gcm", "vcm", "dvcm", "gmc", "e2", "e2o", "cin", "cout")
+             "go", "gcm", "vcm", "dvcm", "gmc", "e2", "e2o", "veven", "cin", "cout")
 
 
 def write_model_card(folder, fit, corner):
@@ -129,7 +132,7 @@ def slope(x, y):
 
 def fit_block(runner, vddl, temperature):
     raws = runner.run("model_block.sp", "block", vddl_loop=vddl)
-    fit = {"vddl0": vddl}
+    fit = {"vddl0": vddl, "veven": EVEN_KNEE_V}
 
     # Gm and offset near the origin
     small = raws["model_block_gm.raw"]
@@ -212,9 +215,10 @@ def fit_block(runner, vddl, temperature):
 
 
 def even_coefficient(x, current):
-    """a in current - current(0) = a x^2, by least squares."""
+    """a in current - current(0) = a x^2/(1 + (x/veven)^2), by least squares."""
     even = current - current[np.argmin(np.abs(x))]
-    return float(np.sum(even * x ** 2) / np.sum(x ** 4))
+    shape = x ** 2 / (1 + (x / EVEN_KNEE_V) ** 2)
+    return float(np.sum(even * shape) / np.sum(shape ** 2))
 
 
 def thermal_voltage(temperature):

@@ -31,10 +31,17 @@ module fddta_va(inpp, inpn, innp, innn, outp, outn, vddl, vss);
     parameter real gmc   = 0.0;
     parameter real e2    = 0.0;
     parameter real e2o   = 0.0;
+    parameter real veven = 0.3      from (0:inf);
 
     // ports
     parameter real cin   = 0.49e-12 from [0:inf);
     parameter real cout  = 0.82e-12 from [0:inf);
+
+    analog function real even;
+        input x;
+        real x;
+        even = x*x/(1 + x*x/(veven*veven));
+    endfunction
 
     real vs, rail, scale, trip, vc1, vc2, vd1, vd2, isc1, isc2, law, knee, iod, ioc, vocm;
 
@@ -75,8 +82,10 @@ module fddta_va(inpp, inpn, innp, innn, outp, outn, vddl, vss);
         iod = law/sqrt(sqrt(1 + knee*knee));
 
         // common-mode current, even in each port's input and in the
-        // output pair through the loads
-        ioc = scale*(gmc*(vc1 + vc2) + e2*(vd1*vd1 + vd2*vd2) + e2o*V(outp, outn)*V(outp, outn));
+        // output pair through the loads; the even parts bend over beyond
+        // veven, which keeps large swings at power-up from driving the
+        // nodes' common mode without bound
+        ioc = scale*(gmc*(vc1 + vc2) + e2*(even(vd1) + even(vd2)) + e2o*even(V(outp, outn)));
 
         // A contribution flows into the model at its first node, so
         // the current delivered at each output is the negated value.
