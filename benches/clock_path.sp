@@ -49,7 +49,9 @@ xmode mode  lvl  vdd  mode_level
 set num_threads=1
 save htop hbot vcm xgrd.valid vist#branch visb#branch vcr#branch
 let per = 1/fclk
-let tend = 8m
+* 10 ms: at 8 ms the slowest of 30 slow samples still moved its common
+* mode 24 uV over the last eight periods, against the held pair's 10 uV
+let tend = 10m
 let tfrom = tend - 8*per
 tran 2u $&tend 0 20u uic
 let vr = v(htop) - v(hbot)
