@@ -168,7 +168,9 @@ model-thd: layout venv
 	   echo "# thd_model_NNNmvpp_pct and thd_transistor_NNNmvpp_pct: THD of the model filter and of the"; \
 	   echo "# transistor filter for a differential 50 Hz tone of NNN mVpp. The bench gives dr_db at tt only."; \
 	   $(MODEL_THD_SIM) > $(MODEL_THD_LOG) 2>&1; status=$$?; \
-	   sed '/^model /{s/: /:\n    /;s/, /\n    /g}' $(MODEL_THD_LOG); echo "# exit status $$status"; } > records/model_thd.txt
+	   for corner in tt slow fast; do echo "model $$corner:"; \
+	       sed -n 's/^\([a-z_0-9]*\) = /    \1=/p' build/model_runs/model_thd/spec/model/$${corner}_thd_sweep_1.0/command.log; done; \
+	   grep -v '^model ' $(MODEL_THD_LOG); echo "# exit status $$status"; } > records/model_thd.txt
 	@tail -12 records/model_thd.txt
 
 # drawn blocks: GDS for sign-off and their pictures

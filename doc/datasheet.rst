@@ -27,9 +27,10 @@ With MODE high the replica sees a switched-capacitor reference clocked at
 capacitors and the clock (section 11).
 
 Every figure below names the run that made it. Transistor figures come from
-the filter with the FDDTA extracted from its layout and the bias, tuning
-loop and capacitors as schematics, unless a table says otherwise. Model
-figures come from the Verilog-A FDDTA of section 10.
+the filter with the FDDTA, the error OTA, the bias and the ladder's
+capacitors extracted from their layouts (section 9) and the rest of the
+tuning loop, the clock path and the top level as schematics, unless a table
+says otherwise. Model figures come from the Verilog-A FDDTA of section 10.
 
 2. Block diagram
 ================
@@ -327,9 +328,10 @@ rail VDDL settles at 1.341, 1.405 and 1.237 V and VCM at 0.466, 0.505 and
 8. Area
 =======
 
-Only the FDDTA is drawn. The figures below are the drawn cell and the MIM
-plate area of the netlists; the rest of the filter is not drawn and has no
-area yet.
+Four blocks are drawn. The table below gives their cells (CELL.area_um2 of
+each block's own configuration, ``signoff run signoff/NAME.toml``); the rail
+capacitor, the pass device, the start-up, the VCM bank, the clock path and
+the top level are not drawn yet and have no area beyond their MIM plates.
 
 .. list-table::
    :header-rows: 1
@@ -337,26 +339,48 @@ area yet.
    * - Part
      - Area (um2)
      - Source
-   * - One FDDTA, drawn
-     - 3668
-     - fddta.area_um2, signoff run of signoff/fddta.toml
+   * - One FDDTA
+     - 4 507
+     - fddta.area_um2
    * - Fourteen FDDTAs (ladder and replica)
-     - 51 350
+     - 63 098
      - fourteen times the drawn cell
-   * - MIM plates (ladder, rail, pass gate and OTA)
-     - 49 690
-     - sum of the plates in the netlists
+   * - Error OTA, with its 40 pF
+     - 47 445
+     - ota5t.area_um2
+   * - Bias
+     - 36 322
+     - bias.area_um2
+   * - Ladder capacitors
+     - 77 980
+     - ladder_caps.area_um2
+   * - Rail capacitor plates, not drawn
+     - 10 192
+     - thirteen 28 x 28 um plates in the netlist
 
-9. Drawn FDDTA
-==============
+9. Drawn blocks
+===============
+
+Each drawn block is a Magic script (layout/) that places the kit's
+generated devices and wires them with straight tracks. Each passes DRC in
+Magic and in the kit's KLayout deck and an LVS match one for one in its own
+configuration, with one row of its own and a planted layout fault that LVS
+catches, and its extracted netlist (capacitance only) replaces its
+schematic in every run of the filter in both modes.
+
+9.1 FDDTA
+---------
 
 Each inverter of the FDDTA is a string of eight 0.42/20 um nfet_01v8_lvt
 units and four 0.42/11.25 um pfet_01v8 units, drawn as separate devices.
 The units of the four input inverters and of the four load inverters are
-interleaved in common centroid (A B C D D C B A along each array), with a
-dummy at each end of every array. The cell passes DRC and an LVS match of
-every unit one for one in its own configuration, and its extracted netlist
-replaces the FDDTA's schematic in every run of the filter.
+interleaved in common centroid (ABCDDCBA DCBAABCD DCBAABCD ABCDDCBA along
+each NMOS array, ABCDDCBA DCBAABCD along each PMOS array), with a dummy at
+each end of every array. Input and output tracks lie in separate groups
+with the rail track between them, so every input couples at most 0.24 fF
+into an output. The table below comes from the fddta_block bench on the
+extracted cell (``signoff run signoff/fddta.toml``), which also gives
+4507 um2 and 543 fF of extracted wiring.
 
 .. list-table::
    :header-rows: 1
@@ -378,11 +402,52 @@ replaces the FDDTA's schematic in every run of the filter.
      - 6.54
      - 5.40
 
-These come from the fddta_block bench on the extracted cell
-(``signoff run signoff/fddta.toml``), which also gives 3668 um2 and 862 fF
-of extracted wiring.
+With only the FDDTA drawn, its extraction moves the cutoff at tt by
+-0.92 % from the schematic (242.72 against 244.98 Hz, ac bench with the
+other blocks' layout keys taken out, design notes section 1.8).
 
 .. image:: img/fddta_layout.png
+
+9.2 Error OTA
+-------------
+
+The pair's and the mirror's self-cascode sections are split into parallel
+units in point-symmetric columns with dummies, the zero string sits beside
+them and the 25 plates of the 40 pF above. Its row is the input offset over
+30 samples at slow: sigma 0.232 mV, worst 0.476 mV, against 1 mV
+(ota_offset, ``signoff run signoff/ota5t.toml``). The extracted OTA reads
+58 dB of gain where its schematic reads 76 dB, because ngspice's default
+gmin of 1 pS sits across each of the 24 drain junctions that the drawn
+units put on the output; with gmin at 1e-15 both read 85 dB (design notes
+section 8.1). Every run of the filter keeps the default gmin, so its
+figures carry this loss.
+
+.. image:: img/ota5t_layout.png
+
+9.3 Bias
+--------
+
+Every matched NMOS copy (the reference diode, the R bottom sinks, the PMOS
+feed, the k:1 copy and the Is divider's first stage) is a self-cascode unit
+in one common-centroid array of four columns of eight with dummy units at
+the ends, and the PMOS diode and the resistor top source are interleaved
+halves beside them. Its row is the k:1 ratio at every corner: 10.0012,
+10.0014 and 10.0007 at tt, slow and fast, against 9.9 to 10.1 (k_ratio,
+``signoff run signoff/bias.toml``).
+
+.. image:: img/bias_layout.png
+
+9.4 Ladder capacitors
+---------------------
+
+The 26 unit plates of C1, C2 and C3 sit in a 3 x 9 common-centroid core
+inside a ring of dummy plates, every half of every capacitor centred on the
+array's centre, with grounded tracks between the nodes. Its row is the
+differential ratio C2/C1 with the bottom plates: 2.0847, 2.0861 and 2.0833
+at tt, slow and fast, against 2.0794 to 2.1003 (ladder_caps_ratio,
+``signoff run signoff/ladder_caps.toml``).
+
+.. image:: img/ladder_caps_layout.png
 
 10. Model
 =========

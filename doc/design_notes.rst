@@ -160,22 +160,30 @@ layout/fddta.tcl places every unit with Magic's device generator and routes
 them with straight tracks that the script computes. The four arrays are each
 one column of units with a dummy at each end: the input NMOS and the load
 NMOS units (32 each) below, and the input PMOS and load PMOS units (16 each)
-above, with the metal3 buses between the two regions. Along each column the
-inverters A to D follow A B C D D C B A repeated, so every inverter's units
-sit in mirror pairs about the column's centre and all four share one
-centroid. Every unit spans the full width of its array, so a gradient across
-the width is common to all. The dummies have gate, source and drain on the
-array's rail, and LVS drops them.
+above, with the metal3 buses between the two regions. Along each NMOS
+column the inverters A to D follow ABCDDCBA DCBAABCD DCBAABCD ABCDDCBA, and
+along each PMOS column ABCDDCBA DCBAABCD. In both the four inverters share
+one centroid, and their mean squared distances from it lie within 3.5 um2
+of each other (20.9 um2 with the first cut's repeated ABCDDCBA). Every unit
+spans the full width of its array, so a gradient across the width is
+common to all. The dummies have gate, source and drain on the array's rail,
+and LVS drops them.
 
-The cell is 3668 um2 (fddta.area_um2) with 862 fF of extracted wiring
-(fddta.wiring_fF), both from the signoff run of the FDDTA's configuration.
-On the extracted FDDTA the block run reads A0 of 181.7, 177.5 and 183.7 and
-c3/c1 of 6.30, 6.54 and 5.40 per V2 (tt, slow, fast), equal to the
-schematic's within 0.1 %. The port capacitances rise by about 28 % (cin
-492 fF against 386 fF at tt). With the first cut's MIM plates the cutoff at
-tt read 238.1 Hz on the schematic of the adopted strings and 234.1 Hz on the
-extracted FDDTA, so the plates were trimmed again on the extracted FDDTA
-(ac at tt: 240.0 Hz).
+Each string alternates its ends between the two sides of the column, so
+both ends of every link sit on one side, and links whose rows do not
+overlap share a track. Every contact reaches its track just outside the
+diffusion, so no strap crosses a gate. The gate tracks run over a gate
+contact that covers the middle fifth of the gate, and the rail track lies
+between them and the output tracks. The cell is 4507 um2 (fddta.area_um2)
+with 543 fF of extracted wiring (fddta.wiring_fF), both from the signoff
+run of the FDDTA's configuration, and every input couples at most 0.24 fF
+into an output (7.3 fF in the first cut). On the extracted FDDTA the block
+run reads A0 of 181.7, 177.5 and 183.7 and c3/c1 of 6.30, 6.54 and 5.40 per
+V2 (tt, slow, fast), equal to the schematic's within 0.1 %, and cin of
+440 fF against 386 fF on the schematic at tt. With only the FDDTA drawn,
+the extracted cell moves the cutoff at tt by -0.92 % from the schematic
+(242.72 against 244.98 Hz, ac with the other blocks' layout keys taken
+out); the first cut moved it by -1.67 %.
 
 The failures met while drawing:
 
@@ -194,6 +202,18 @@ The failures met while drawing:
   80 um long (674 fF of wiring, 48 fF between outp and outn). Stacking the
   NMOS and PMOS regions shortened them. Most of the rest is the gate strips
   and the stubs over the channels, which a wider track pitch barely moved.
+
+The second cut, which separated the input and output tracks, met these:
+
+- Moving the straps off the channels alone took the shift only from
+  -1.67 to -1.47 %. The straps had shielded neighbouring rows from each
+  other, and without them the gate-to-gate coupling rose (inpp to inpn
+  from 23 to 35 fF). Most of what remained was the full-length gate
+  contact, poly, local interconnect and metal1 along 20 um. Shortening it
+  to the centred fifth lowered both the coupling to ground and between rows.
+- With the gate tracks in the middle of the channel the risers from the
+  NMOS and PMOS arrays met between the buses again, and p_offset was chosen
+  again (-5 um).
 
 1.9 Planted faults after the drawing
 ------------------------------------
@@ -516,23 +536,47 @@ on the extracted FDDTA, and records every sample, failures included.
 --------------------------
 
 The model bench takes VDDL and VCM from a 12 ms power-up of the tuning block
-alone, refusing the run unless both moved less than 1 mV over its last 2 ms,
-and fits the model from the FDDTA block held at that rail: Gm and the
-offset from a small sweep of the first port, Vs from c3/c1 of a wider one,
-go and gcm from sweeps of the outputs, and cin and cout from an AC run. The
-model's common-mode target is the trip point of a self-connected copy in the
-same run, about 0.2 mV from the loop's VCM. With these the model's cutoff
-lies within 0.27 % of the transistors' at the three corners (model bench,
-FDDTA extracted).
+with the ladder on its rail, as in the top cell, and fits the model from the
+FDDTA block held at that rail: Gm and the offset from a small sweep of the
+first port, Vs from c3/c1 of a wider one and the slope factor n from Vs =
+2 n UT, go and gcm from sweeps of the outputs, and cin and cout from an AC
+run. The model's common-mode target is the trip point of a self-connected
+copy in the same run, about 0.2 mV from the loop's VCM. The same block run
+moves the rail 10 mV either side for the exponents of Isc (vg, 128 to
+157 mV) and of the rail current (vgd), and the trip point's slope against
+VDDL (0.44); moves the first port's common mode 20 mV either side for Gm's
+slope against it (2.26 to 2.51 % per 10 mV) and the common-mode current it
+delivers (gmc); takes the even part of the common-mode current against the
+first port's input (e2) and against the output pair (e2o, from the loads,
+twice e2); and sweeps the first port to 400 mV for the overload knee.
 
-6.2 Distortion reads high
--------------------------
+6.2 Distortion
+--------------
 
-The model's THD at 100 and 200 mVpp reads 6 to 11 % above the transistors'
-at every corner (records/model_thd.txt). Its cause was not run down. The
-fitted sinh takes its cubic term from the first port's sweep alone, and the
-loads' own compression is not modelled. The 1 %-THD amplitude behind the
-dynamic range is therefore a little pessimistic.
+The first model's THD at 100 and 200 mVpp read 6 to 11 % above the
+transistors' at every corner. The review traced it to the common-mode path:
+the inverters' even-order currents move each node's common mode at twice
+the tone, and the next FDDTA's Gm moves about 2.5 % per 10 mV of its input
+common mode, which mixes into a compressive third harmonic that the model
+lacked. Three attempts were made, each recorded with make model-thd and the
+last kept in records/model_thd.txt:
+
+1. Gm against the port's input common mode, the common-mode current that
+   the input common mode delivers (gmc) and the even current of the inputs
+   (e2): the error at tt went from 7.8 to 7.7 % at 100 mVpp and 8.2 % at
+   200 mVpp. With gmc set to zero the model read 2.4 % high, so the
+   compression was there but too weak.
+2. The loads' even current against the output pair (e2o), which the
+   self-connected and cross-coupled loads add at the outputs and which
+   fits at twice e2: +0.5 % at 100 mVpp at tt with e2o at twice e2, in a
+   trial on the fitted card.
+3. Both even currents fitted on a shape that bends over beyond 0.3 V,
+   which the model's power-up needed (section 6.5): +1.1 and +3.5 % at tt,
+   +1.9 and +5.1 % at slow, +3.8 and +6.0 % at fast, at 100 and 200 mVpp.
+
+The 2 % aim holds at 100 mVpp at tt and slow only. The error grows with
+amplitude and at fast, which points at terms of fifth order that a cubic
+fit of a 60 mV sweep does not carry; it stays in signoff/pending.
 
 6.3 OpenVAF targets the host
 ----------------------------
@@ -541,17 +585,43 @@ OpenVAF compiles for the host's own processor unless told otherwise, which
 the project's build rules forbid, so every compile passes --target_cpu
 generic.
 
-6.4 Tuning run without the ladder
----------------------------------
+6.4 Tuning run with the ladder
+------------------------------
 
-The model bench's tuning run has no ladder on VDDL. With the ladder on the
-rail, as in the top cell, the levels moved by 0.1 mV at most and the cutoff
-error read -0.19, +0.01 and -0.15 % (model bench at tt, slow and fast), but
-the planted fault on the FDDTA's second port then kept VDDL moving 5.8 mV
-at the end of the 12 ms run. The bench refused that run, so the fault gave
-no figure instead of a failing one, and the change was taken back. Loading
-the rail stays open until the fault's run can settle or the bench can time
-its settling against the faulty filter.
+The model bench's tuning run first had no ladder on VDDL. With the ladder
+on the rail the levels moved by 0.1 mV at most, but the planted fault on the
+FDDTA's second port then kept VDDL moving 5.8 mV at the end of the 12 ms
+run, and the bench refused that run, so the fault gave no figure instead of
+a failing one. The run now carries the ladder, and how far VDDL and VCM
+still move over its last 2 ms is a figure of its own with a row
+(model_tune_settled, 1 mV), so that an unsettled rail fails a row rather
+than leaving the bench without figures. In the same way the transistor
+filter's output polarity at 0.1 Hz, which the bench used to refuse when
+swapped, is a figure with a row (output_polarity), and the corner is taken
+on the magnitude either way.
+
+6.5 A model filter on its own loop
+----------------------------------
+
+A filter with model FDDTAs in the ladder and the replica, and the
+transistor bias, OTA, pass device, start-up and VCM bank, powers up from a
+supply ramp (model_loop.sp) and settles its rail within 0.1 mV of the
+transistor loop's. Its response is then taken at the operating point with
+that rail as the nodeset (model_loop_ac.sp), since the operating point
+alone lands on the rail's dead state at -0.05 V. The cutoff lies within
+0.18 % of the transistors' at the three corners (model bench, schematic
+OTA and bias).
+
+The ramp first stopped with 'timestep too small' somewhere between 20 us
+and 1 ms into it at every corner, in transistor nodes as often as in the
+model's. The model without its rail dependence ran through, and so did the
+old model. With the rail down, every current of the model fell by its
+exponential toward zero and left the ladder's and the replica's nodes with
+almost no conductance. A floor of a thousandth of the working level on the
+rail factor, which stands for the strings' leakage, let every corner run
+through. A sinh through limexp and a Gm that moves with the input common
+mode exponentially rather than linearly, so that it cannot change sign far
+from the trip point, were added on the way and kept.
 
 7. Clock mode
 =============
@@ -905,6 +975,18 @@ the clock stopped, tied them to VCM, and the two fought through the weak
 VCM bank. The SC nodes are now left to the clamps, and the hold's preset
 is let go at 49.75 periods, after the first samples that the guard lets
 through have pulled the SC nodes onto it.
+
+7.17 A slow sample's held common mode
+-------------------------------------
+
+With the OTA, the bias and the ladder's capacitors drawn, the offset
+samples are drawn anew, and in the first run of the clock mode's
+configuration slow sample 4 stopped in its clock path: the held pair's
+common mode still moved 24.4 uV over the last eight periods of the 8 ms
+run, against the held pair's 10 uV. Its Is source and sink differ by 1.4 %
+(496 against 503 pA), and the common mode settles in a tail that lasts
+past 8 ms. The clock path now runs 10 ms, where the same sample moves
+0.4 uV.
 
 8. Drawn blocks
 ===============

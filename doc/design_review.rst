@@ -10,9 +10,8 @@ transistor-level cut, which ran its own decks on the schematic at the three
 corners and at the crossings. Row 16 comes from a review of the built
 filter on the extracted FDDTA, rows 22 to 26 from a review of the clock
 mode's plan, and rows 27 to 34 from a review of the clock mode's
-verification and its own runs on the built circuit. Rows 17, 18 and 21 (the
-model and the FDDTA's layout) are not built yet and stand in
-signoff/pending, and so does the 2 % aim of row 33. Each finding that held is listed below with
+verification and its own runs on the built circuit. The 2 % aim of row 17 (the
+model's THD) and of row 33 stand in signoff/pending. Each finding that held is listed below with
 the case that fails, its severity, the fix and the run that covers it.
 Figures quoted as measured come from the typical corner unless a corner is
 named, on the extracted FDDTA where the fix came after the drawing.
@@ -207,6 +206,32 @@ The table below holds one row for each finding.
        A project row runs the bench again with a 10 ms ramp.
      - startup row (100 us ramp) and startup_slow_ramp row (10 ms ramp) at
        every corner in both modes' configurations, clocked in the clock mode
+   * - 17
+     - The model's THD read 7.8 % above the transistors' at tt (0.515
+       against 0.478 % at 100 mVpp), because the model had no common-mode
+       path: the inverters' even currents move each node's common mode at
+       twice the tone, and the next FDDTA's Gm follows its input common mode.
+     - wrong model figures
+     - Gm against input common mode, the common-mode current of the input
+       common mode, and the even currents of the inputs and of the loads,
+       all fitted in the block run. The error falls to +1.1 to +3.8 % at
+       100 mVpp and +3.5 to +6.0 % at 200 mVpp over the three corners, so
+       the 2 % aim is still open (signoff/pending, design notes section 6.2).
+     - make model-thd (records/model_thd.txt)
+   * - 18
+     - The model's vddl pin carried no current and set nothing, Vs was a
+       fitted constant and sinh was unbounded, so a model FDDTA could not sit
+       in the replica, follow a rail, carry temperature or start up.
+     - model unusable in the loop
+     - Isc, go and gcm follow VDDL as exp((VDDL - VDDL0)/vg), the rail
+       current as exp((VDDL - VDDL0)/vgd) and the trip point linearly, all
+       fitted from the block at the loop's rail 10 mV either side; Vs = 2 n
+       UT with n fitted; a fourth-order knee bends the sinh over to the
+       strings' current at 400 mV. A filter of model FDDTAs in the ladder and
+       the replica, with the transistor bias, OTA and VCM bank, settles its
+       own rail from a supply ramp to within 0.1 mV of the transistor loop's
+       and gives the cutoff within 0.18 % at the three corners.
+     - model_own_loop row (model bench, both modes' configurations)
    * - 19
      - The corner finder interpolated linearly between the two grid points
        around a 3.0 dB drop and took the first point as the DC gain, so a
@@ -230,6 +255,20 @@ The table below holds one row for each finding.
        between the harmonics hold more than 0.1 % of the fundamental. The
        model's 50 Hz records hold about 3e-9.
      - test_thd (off_tones case in tests/cases, written by make_cases.sh)
+   * - 21
+     - The drawn FDDTA ran its leaving tracks inpp, outn, inpn, outp, innp,
+       innn side by side, so three inputs coupled 5.6 to 7.3 fF into an
+       output against 1.3 fF for innn; the repeated ABCDDCBA order left a
+       quadratic spread of 20.9 um2 between inverters; metal1 straps covered
+       75 % of every gate, and the extracted cell moved fc by -1.65 % at tt.
+     - minor, uses the cutoff budget
+     - Inputs and outputs in separate track groups with the rail track
+       between them, the order ABCDDCBA DCBAABCD DCBAABCD ABCDDCBA (3.5 um2),
+       every track beside its contacts and a gate contact over the middle
+       fifth of the gate. Every input couples at most 0.24 fF into an output,
+       and the extracted cell moves fc by -0.92 % at tt.
+     - FDDTA configuration (DRC, LVS, fddta_gain); the shift in design
+       notes section 1.8 and the datasheet's drawn FDDTA section
    * - 22
      - With the SC path on the replica's R nodes, the 150 kOhm halves shunt
        each 30 MOhm SC half, Vr falls to about 0.6 mV and the loop drives

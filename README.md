@@ -17,10 +17,11 @@ res_high_po pair. Gm then equals (Iref/Is)·fclk·Cs/(N·k), so the cutoff
 follows a ratio of MIM capacitors, a count of mirror units and the clock.
 With MODE low the filter is the resistor mode and the clock may be absent.
 
-The FDDTA is drawn (layout/fddta.tcl, with Magic and the kit's device
-generators) and every row of the filter runs on its extracted netlist; the
-bias, the tuning loop, the clock path and the capacitors are simulated from
-their schematics.
+Four blocks are drawn, each by a Magic script of its own with the kit's
+device generators (layout/): the FDDTA, the error OTA, the bias and the
+ladder's capacitors. Every row of the filter runs on their extracted
+netlists in both modes; the rest of the tuning loop, the clock path and the
+top level are simulated from their schematics.
 
 ## 1. Block diagram
 
@@ -277,8 +278,9 @@ wall time.
 | fddta_block, phase_gen_block, ota5t_block, is_divider_block, noise | 40 | 2.1 | 0.4 |
 | Total | 99 | 171.4 | |
 
-`make test` builds the FDDTA's GDS first (`make layout`, into build/gds/;
-it is never committed). `make layout-image` redraws doc/img/fddta_layout.png
+`make test` builds the drawn blocks' GDS first (`make layout`, into
+build/gds/; it is never committed), and `make layout-NAME` builds one.
+`make layout-image` redraws doc/img/NAME_layout.png for each drawn block
 with KLayout's Python module (`$PYTHON_EXE`).
 
 The design-review runs are `make fddta-corners` (one FDDTA at each corner:
@@ -312,12 +314,12 @@ runs and records/model_thd.txt.
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias, is_divider (Iref/200), phase_gen (switch phases from CLK), sc_ref (switched-capacitor reference), clock_guard (clock loss and hold valid) (leaf cells), tune, ladder, spar_ladder |
-| layout/ | fddta.tcl, the Magic script that draws the FDDTA |
-| model/ | fddta.va, the Verilog-A FDDTA with the sinh transfer |
-| spar_measure/ | the measurement package: ngspice raw reader, -3 dB corner, DC gain and polarity, THD, worst over corners |
+| spice/ | one block a file: fddta, fddta_inv (the unit inverter), ota5t, bias, ladder_caps (the ladder's MIM plates), is_divider (Iref/200), phase_gen (switch phases from CLK), sc_ref (switched-capacitor reference), clock_guard (clock loss and hold valid) (leaf cells), tune, ladder, spar_ladder |
+| layout/ | fddta.tcl, ota5t.tcl, bias.tcl and ladder_caps.tcl, the Magic scripts of the drawn blocks |
+| model/ | fddta.va, the Verilog-A FDDTA with the sinh transfer, its rail and its common-mode path |
+| spar_measure/ | the measurement package: ngspice raw reader, half-power corner, DC gain and polarity, THD, worst over corners, figures of clocked records |
 | benches/ | ngspice decks of the sign-off rows, the block runs and the sweeps; held.spice and held_pair.py put the filter decks on the clock path's held pair, clock_path.sp runs the clock path alone, and the clocked decks (startup_clk, tones, clock_events) use clock.spice and clock_post.py |
-| signoff/ | the sign-off configurations (filter in each mode, drawn FDDTA), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (filter in each mode, and each drawn block), the locked limits and the pending list |
 | sweeps/ | the crossing, supply-ripple, mismatch and clock-case configurations, which add corners or benches to a filter's |
 | scripts/ | the sweeps' drivers, the noise-contributor report, the cutoff attempts, the datasheet plots and the layout picture |
 | records/ | results of the runs too long for CI |
