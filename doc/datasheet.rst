@@ -31,6 +31,9 @@ the filter with the FDDTA, the error OTA, the bias and the ladder's
 capacitors extracted from their layouts (section 9) and the rest of the
 tuning loop, the clock path and the top level as schematics, unless a table
 says otherwise. Model figures come from the Verilog-A FDDTA of section 10.
+The records of the runs too long for CI (records/) were made with the FDDTA
+as the only drawn block, except records/model_thd.txt, and were not run
+again since; each names the tree it ran on.
 
 2. Block diagram
 ================
@@ -109,9 +112,9 @@ run.
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 C), slow (ss, resistor and capacitor high, 1.62 V, 0 C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 C). All figures come from
-one ``signoff run signoff/spar_ladder.toml`` on the extracted FDDTA, run on
-a fresh clone of commit 3198804, with the clock guard and the bias block's
-400 um2 units in. Figures in bold miss their row.
+one ``signoff run signoff/spar_ladder.toml``, the run of ``.ci/run`` on a
+fresh clone of commit 7cd1050, with the FDDTA, the error OTA, the bias and
+the ladder's capacitors extracted. Figures in bold miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +127,9 @@ a fresh clone of commit 3198804, with the clock guard and the bias block's
      - Bench
    * - -3 dB frequency (Hz)
      - 200 to 300
-     - 240.0
-     - **193.3**
-     - **305.5**
+     - 240.4
+     - **193.5**
+     - **306.5**
      - ac
    * - DC gain (dB)
      - -1.5 to +0.5
@@ -137,14 +140,14 @@ a fresh clone of commit 3198804, with the clock guard and the bias block's
    * - Attenuation at 2 kHz (dB)
      - at least 40
      - 54.9
-     - 60.2
+     - 60.3
      - 48.9
      - ac
    * - THD, 50 Hz, 100 mVpp (%)
      - at most 1
      - 0.46
      - 0.66
-     - 0.27
+     - 0.26
      - thd
    * - Input noise, 1 to 250 Hz (uVrms)
      - at most 60
@@ -172,27 +175,27 @@ a fresh clone of commit 3198804, with the clock guard and the bias block's
      - power
    * - Step overshoot (%)
      - 4 to 12
-     - 8.53
+     - 8.47
      -
      -
      - step
    * - Tuning loop phase margin (deg)
      - at least 45
-     - 67.8
-     - 71.6
-     - 69.2
+     - 70.3
+     - 73.9
+     - 71.5
      - loop
    * - Power-up settling (ms)
      - at most 20
-     - 6.8
-     - 7.8
-     - 6.2
+     - 7.6
+     - 8.2
+     - 5.2
      - startup
    * - Power-up settling, 10 ms ramp (ms)
      - at most 20
-     - 13.7
-     - 15.8
-     - 13.1
+     - 14.2
+     - 16.0
+     - 13.4
      - startup
 
 Before the zero the loop read 55.5, 54.7 and 60.9 degrees, power-up 9.6,
@@ -454,14 +457,23 @@ at tt, slow and fast, against 2.0794 to 2.1003 (ladder_caps_ratio,
 
 The Verilog-A FDDTA (model/fddta.va, compiled with OpenVAF) gives each
 input port the sinh transfer of the inverter pair, Iop - Ion =
-Isc·[sinh((vd1 - vos)/Vs) - sinh(vd2/Vs)] with Isc = Gm·Vs, a differential
-output conductance go, a common-mode conductance gcm that holds the mean of
-the outputs at the loads' trip point, and the port capacitances cin and
-cout. The model bench fits it at each corner from the FDDTA block at the
-rail that the tuning loop sets there, then runs the ladder once with model
-FDDTAs and once with the transistors. The fitted parameters and the cutoffs
-below come from the model bench of the sign-off run named in section 4
-(FDDTA extracted).
+Isc·[sinh((vd1 - vos)/Vs) - sinh(vd2/Vs)], with Vs = 2·n·UT and Isc = Gm·Vs
+at the fitted rail VDDL0. Every current of the model follows the rail it is
+given as exp((VDDL - VDDL0)/vg), its own rail current as
+exp((VDDL - VDDL0)/vgd), and the outputs' trip point moves with VDDL by
+dvcm. Each port's Isc moves with its input common mode, the input common
+mode and the even-order currents of the inputs and of the loads drive the
+outputs' common mode, a differential conductance go and a common-mode
+conductance gcm load the outputs, the sinh bends over to the strings'
+overload current ilim, and cin and cout are the port capacitances. The
+model bench fits it at each corner from the FDDTA block at the rail that
+the tuning loop, with the ladder on its rail, sets there. It then runs the
+ladder once with model FDDTAs at that rail, once with the transistors, and
+once as a filter of model FDDTAs in the ladder and the replica with the
+transistor bias, OTA, pass device and VCM bank, which powers up from a
+supply ramp and settles its own rail. The figures below come from make
+model-thd (records/model_thd.txt, commit 5103de8, every block drawn), whose
+fit and cutoffs are those of the model bench in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -471,48 +483,65 @@ below come from the model bench of the sign-off run named in section 4
      - slow
      - fast
    * - Gm (nS)
-     - 33.12
-     - 29.75
-     - 37.62
+     - 33.14
+     - 29.73
+     - 37.69
    * - Vs (mV)
      - 162.2
      - 151.3
-     - 185.0
-   * - go (nS)
-     - 0.182
-     - 0.169
-     - 0.203
-   * - gcm (nS)
-     - 66.5
-     - 59.7
-     - 75.5
-   * - cin (fF)
-     - 492
-     - 499
-     - 485
-   * - cout (fF)
-     - 821
-     - 831
-     - 812
-   * - Cutoff, model (Hz)
-     - 239.65
-     - 192.97
-     - 305.11
+     - 185.1
+   * - Slope factor n
+     - 3.14
+     - 3.21
+     - 3.13
+   * - Rail exponent vg (mV)
+     - 138.2
+     - 128.0
+     - 157.2
+   * - Rail current (nA)
+     - 7.71
+     - 6.39
+     - 9.91
+   * - Gm against input common mode (% per 10 mV)
+     - 2.47
+     - 2.51
+     - 2.26
+   * - Even current, input and loads (nA/V2)
+     - -21.0, -42.1
+     - -19.2, -38.4
+     - -21.9, -43.7
+   * - go, gcm (nS)
+     - 0.182, 66.5
+     - 0.168, 59.7
+     - 0.204, 75.6
+   * - cin, cout (fF)
+     - 440, 730
+     - 447, 740
+     - 433, 721
    * - Cutoff, transistors (Hz)
-     - 240.05
-     - 193.27
-     - 305.59
-   * - Cutoff error (%)
-     - -0.16
-     - -0.16
-     - -0.15
+     - 240.62
+     - 193.69
+     - 306.91
+   * - Cutoff error, model at the loop's rail (%)
+     - -0.27
+     - -0.28
+     - -0.28
+   * - Rail of the model's own loop (V), transistor loop's
+     - 1.3406, 1.3406
+     - 1.4046, 1.4046
+     - 1.2368, 1.2368
+   * - Cutoff error, model on its own loop (%)
+     - -0.28
+     - -0.27
+     - -0.29
 
 The fitted offset is zero because the block run has no mismatch. At tt the
-model filter reaches 1 % THD at 141.7 mVpp, which over the transistors'
-31.1 uVrms of input noise gives a dynamic range of 64.1 dB (stretch row,
-at least 60 dB). Against amplitude the model reads 6 to 11 % above the
-transistors at 100 and 200 mVpp, as the plot below shows (make model-thd,
-records/model_thd.txt).
+model filter reaches 1 % THD at 149.2 mVpp, which over the transistors'
+31.1 uVrms of input noise gives a dynamic range of 64.6 dB (stretch row,
+at least 60 dB). Against amplitude the model reads 1.1 to 3.8 % above the
+transistors at 100 mVpp and 3.5 to 6.0 % at 200 mVpp over the three
+corners, as the plot below shows, against the project's aim of 2 %
+(signoff/pending).
 
 .. image:: img/thd_amplitude.png
 
@@ -548,9 +577,9 @@ fast, with the simulator's gmin cut to 1e-15 S).
 ---------------
 
 The clock path's blocks are judged on their own in the filter's sign-off
-run. The table below gives the figures of `signoff sim
-signoff/spar_ladder.toml sc_ref_block phase_gen_block is_divider_block
---corner tt,slow,fast`, the same as in the sign-off run of section 4. The held-Vr error compares the hold nodes, averaged
+run. The table below gives the figures of the sc_ref_block,
+phase_gen_block and is_divider_block benches in the sign-off run of
+section 4. The held-Vr error compares the hold nodes, averaged
 over whole clock periods, with 2·Is/(fclk·Cs) for an ideal Is and the Cs
 read from a copy of the plates. Leakage is that of the switches on one SC
 node at its level, read with the clock stopped and Is off.
@@ -576,13 +605,13 @@ node at its level, read with the clock stopped and Is off.
    * - Held Vr change, duty 40 or 60 % (%)
      - at most 0.5
      - 0.006
-     - 0.006
+     - 0.007
      - 0.007
    * - Switch leakage on an SC node (pA)
      - at most 0.5
-     - 0.003
-     - 0.001
-     - 0.231
+     - 0.004
+     - 0.002
+     - 0.302
    * - Divider output drain leakage, top and bottom (pA)
      -
      - 0.002
@@ -590,14 +619,14 @@ node at its level, read with the clock stopped and Is off.
      - 0.105, 0.189
    * - Iref/Is of the source copy
      - 198 to 202
-     - 199.50
-     - 199.72
+     - 199.49
+     - 199.71
      - 199.37
    * - Phase generator power at 4.096 kHz (nW)
      - at most 10
      - 4.1
      - 3.0
-     - 6.1
+     - 6.2
    * - Least non-overlap of the phases (ns)
      - at least 5
      - 10.0
@@ -606,7 +635,7 @@ node at its level, read with the clock stopped and Is off.
    * - Sample pulse (ns)
      -
      - 190
-     - 288
+     - 287
      - 143
 
 Over 30 mismatch samples at slow the source and sink copies of Is vary by
@@ -614,13 +643,13 @@ Over 30 mismatch samples at slow the source and sink copies of Is vary by
 (is_divider_block with --samples 30, run once outside the sign-off on the
 tree before the bias block's 400 um2 units, and not run again since). The
 divider draws 11.0 nA from VDD at each corner, the clock guard's 0.5 nA
-timer unit included (is_divider_block, fed from the bias block's own
-reference diode, in the sign-off run of section 4).
+timer unit included (is_divider_block, fed from its first-stage copy in the
+bias block, in the sign-off run of section 4).
 
 The clock mode's own configuration runs the clock path once more as a
-whole, with the divider fed from the bias block's reference diode and the
-replica's twenty gates on the hold nodes behind their mode switches, and
-the clock guard (clock_path bench, 8 ms from the supply ramp). Its held pair is what the filter benches of section 11.2
+whole, with the divider fed from its first-stage copy in the bias block and
+the replica's twenty gates on the hold nodes behind their mode switches,
+and the clock guard (clock_path bench, 10 ms from the supply ramp). Its held pair is what the filter benches of section 11.2
 hold. The table below gives it at each corner, Is being read at the SC
 nodes, from the clock_path bench of the clock mode's sign-off run named in
 section 11.2.
@@ -636,13 +665,13 @@ section 11.2.
    * - Held Vr (mV)
      -
      - 28.79
-     - 25.61
-     - 32.59
+     - 25.62
+     - 32.60
    * - Held Vr against 2·Is/(fclk·Cs) (%)
      - within 0.5
      - -0.20
-     - -0.17
-     - -0.23
+     - -0.16
+     - -0.22
    * - Held pair's common mode against VCM (mV)
      - within 2
      - -0.28
@@ -672,8 +701,8 @@ corner and sample, and the pair following VCM through the SC node's lag of
 with the resistor mode's own analyses. Power-up, power and a check of the
 held pair against the clocked filter run clocked. The table below gives
 the figures of ``signoff run signoff/spar_ladder_clk.toml`` in the run of ``.ci/run``
-on a fresh clone of commit d7fd45a, with the clock guard in and the FDDTA
-extracted.
+on a fresh clone of commit 7cd1050, with the FDDTA, the error OTA, the
+bias and the ladder's capacitors extracted.
 
 .. list-table::
    :header-rows: 1
@@ -683,41 +712,41 @@ extracted.
      - slow
      - fast
    * - Cutoff (Hz)
-     - 250.7
-     - 253.0
-     - 248.3
+     - 251.2
+     - 253.1
+     - 249.1
    * - DC gain (dB)
      - -0.10
      - -0.10
      - -0.10
    * - Attenuation at 2 kHz (dB)
      - 53.8
-     - 53.5
+     - 53.6
      - 54.1
    * - THD, 50 Hz, 100 mVpp (%)
      - 0.42
-     - 0.34
-     - 0.41
+     - 0.33
+     - 0.40
    * - Input noise, 1 to 250 Hz (uVrms)
      - 30.2
      -
      -
    * - Loop phase margin (deg)
-     - 68.0
-     - 82.7
-     - 57.2
+     - 70.3
+     - 83.7
+     - 60.3
    * - Loop crossover (Hz)
-     - 134
-     - 67
-     - 159
+     - 125
+     - 63
+     - 149
    * - Step overshoot (%)
-     - 8.53
+     - 8.47
      -
      -
    * - Power-up settling, 100 us and 10 ms ramps (ms)
-     - 8.3, 16.7
-     - 11.3, 18.8
-     - 9.9, 15.5
+     - 8.2, 14.9
+     - 10.2, 17.3
+     - 8.5, 15.6
    * - Output offset sigma, 30 samples (mV)
      -
      - 2.16
@@ -731,35 +760,39 @@ extracted.
      -
      -
    * - Model cutoff error (%)
-     - -0.18
-     - +0.01
-     - -0.20
+     - -0.27
+     - -0.05
+     - -0.29
+   * - Model on its own loop, cutoff error (%)
+     - -0.28
+     - -0.27
+     - -0.28
    * - Tones, clocked against held pair (%)
      - +0.01
      -
      -
    * - Held Vr (mV)
      - 28.79
-     - 25.61
-     - 32.59
+     - 25.62
+     - 32.60
    * - Held Vr against 2·Is/(fclk·Cs) (%)
      - -0.20
-     - -0.17
-     - -0.23
+     - -0.16
+     - -0.22
    * - Held pair's common mode against VCM (mV)
      - -0.28
      - -0.28
      - -0.33
    * - VDDL (V)
      - 1.347
-     - 1.441
+     - 1.440
      - 1.205
    * - VCM (V)
      - 0.469
      - 0.521
      - 0.410
 
-The cutoff spreads by 1.8 % over the three corners, against 58 % in the
+The cutoff spreads by 1.6 % over the three corners, against 58 % in the
 resistor mode. Gm is proportional to fclk, so a clock 1 % slow or fast
 moves the cutoff by 1 % (248.11 and 253.22 Hz at tt against 250.74 Hz,
 section 11.3), while the duty from 40 to 60 % moves it by under 0.01 %
@@ -787,20 +820,20 @@ and the cutoff with it. The table below sets the two modes side by side
      - Cutoff, resistor mode (Hz)
      - Cutoff, clock mode (Hz)
    * - tt
-     - 1.340
+     - 1.341
      - 1.347
-     - 240.0
-     - 250.7
+     - 240.4
+     - 251.2
    * - slow
      - 1.405
-     - 1.441
-     - 193.3
-     - 253.0
+     - 1.440
+     - 193.5
+     - 253.1
    * - fast
-     - 1.236
+     - 1.237
      - 1.205
-     - 305.5
-     - 248.3
+     - 306.5
+     - 249.1
 
 Over the crossings of the specification's ranges the clock mode's cutoff
 stays within 247.3 to 253.4 Hz (fast at 0 C and slow at 70 C), the loop's

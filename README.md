@@ -72,35 +72,39 @@ The top cell `spar_ladder` (spice/spar_ladder.spice) has the ports below.
 The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
-one `signoff run signoff/spar_ladder.toml` on the committed netlists (run
-on a fresh clone of commit 3198804, with the clock guard and the bias
-block's 400 um2 units in), with
-the FDDTA extracted from its layout and the other blocks as schematics; the
-last column names the bench within that run. The model rows compare the
+one `signoff run signoff/spar_ladder.toml` on the committed netlists (the
+run of `.ci/run` on a fresh clone of commit 7cd1050), with the FDDTA, the
+error OTA, the bias and the ladder's capacitors extracted from their
+layouts and the other blocks as schematics; the last column names the
+bench within that run. The model rows compare the
 Verilog-A FDDTA (model/fddta.va), fitted at each corner, with the same
 transistors. doc/datasheet.rst gives the full characteristics.
 
 | Row | Limit | tt | slow | fast | Run (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 240.0 | **193.3** | **305.5** | ac |
+| -3 dB frequency (Hz) | 200 to 300 | 240.4 | **193.5** | **306.5** | ac |
 | DC gain (dB) | -1.5 to +0.5 | -0.09 | -0.10 | -0.09 | ac |
 | DC gain, source 10 mV off VCM (dB) | -1.5 to +0.5 | -0.26 to +0.21 | -0.26 to +0.21 | -0.26 to +0.18 | ac |
-| Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.2 | 48.9 | ac |
-| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.46 | 0.66 | 0.27 | thd |
+| Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.3 | 48.9 | ac |
+| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.46 | 0.66 | 0.26 | thd |
 | Input noise, 1 to 250 Hz (uVrms) | at most 60 | 31.1 | | | noise |
 | Output offset sigma (mV) | at most 6 | | 2.14 (30 samples) | | offset |
 | Samples unlatched | every one | | 30 of 30 | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.641 | | | power |
-| Step overshoot (%) | 4 to 12 | 8.53 | | | step |
-| Tuning loop phase margin (deg) | at least 45 | 67.8 | 71.6 | 69.2 | loop |
-| Power-up settling (ms) | at most 20 | 6.8 | 7.8 | 6.2 | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.7 | 15.8 | 13.1 | startup |
-| Model cutoff error (%) | within 5 | -0.18 | -0.15 | -0.16 | model |
-| Dynamic range, stretch (dB) | at least 60 | 64.1 | | | model |
+| Step overshoot (%) | 4 to 12 | 8.47 | | | step |
+| Tuning loop phase margin (deg) | at least 45 | 70.3 | 73.9 | 71.5 | loop |
+| Power-up settling (ms) | at most 20 | 7.6 | 8.2 | 5.2 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 14.2 | 16.0 | 13.4 | startup |
+| Model cutoff error (%) | within 5 | -0.27 | -0.28 | -0.28 | model |
+| Model on its own loop, cutoff error (%) | within 5 | -0.28 | -0.27 | -0.29 | model |
+| Model bench's tuning run, last 2 ms (mV) | at most 1 | 0.06 | 0.07 | 0.03 | model |
+| Output polarity at 0.1 Hz | +1 | +1 | +1 | +1 | model |
+| Dynamic range, stretch (dB) | at least 60 | 64.6 | | | model |
+| Error OTA offset (mV) | within 1 | | 0.23 sigma, worst 0.48 (30 samples) | | ota5t_block |
 | FDDTA gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 | fddta_block |
 | FDDTA c3/c1 (1/V2) | at most 10 | 6.30 | 6.54 | 5.40 | fddta_block |
 | FDDTA rail for Gm = 33.3 nS (V) | at most 1.45 | 1.341 | 1.419 | 1.218 | fddta_block |
-| VDDL (V) | | 1.340 | 1.405 | 1.236 | startup |
+| VDDL (V) | | 1.341 | 1.405 | 1.237 | startup |
 | VCM (V) | | 0.466 | 0.505 | 0.424 | startup |
 
 Figures in bold miss their row. Before the loop's zero the previous run
@@ -112,7 +116,8 @@ the replica balance stay within 1 mV of their final values, timed from the
 start of the supply ramp. The offset's 30 samples are drawn anew whenever
 devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
 path, to 1.90 mV with the zero's fifteen devices and to 2.14 mV with the
-clock guard and the bias block's larger units. The divider's 11.0 nA, the clock guard's timer unit included, adds 0.02 uW in both modes. The four FDDTA
+clock guard and the bias block's larger units, where it stayed with the
+drawn blocks. The divider's 11.0 nA, the clock guard's timer unit included, adds 0.02 uW in both modes. The four FDDTA
 rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
@@ -145,36 +150,39 @@ ramps runs clocked, and so do the power and the tones check, which reads
 the same four tones once clocked and once on the held pair. Every figure
 below comes from one `signoff run signoff/spar_ladder_clk.toml` on the
 committed netlists (the run of `.ci/run` on a fresh clone of commit
-d7fd45a, with the clock guard in), with the FDDTA extracted from its
-layout. The last column gives the layer (1 the clock path alone, 2 the
+7cd1050), with the FDDTA, the error OTA, the bias and the ladder's
+capacitors extracted from their layouts. The last column gives the layer (1 the clock path alone, 2 the
 held pair, 3 the clocked filter) and the bench.
 
 | Row | Limit | tt | slow | fast | Layer (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 250.7 | 253.0 | 248.3 | 2 (ac) |
-| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 250.7 | 253.0 | 248.3 | 2 (ac) |
+| -3 dB frequency (Hz) | 200 to 300 | 251.2 | 253.1 | 249.1 | 2 (ac) |
+| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 251.2 | 253.1 | 249.1 | 2 (ac) |
 | DC gain (dB) | -1.5 to +0.5 | -0.10 | -0.10 | -0.10 | 2 (ac) |
-| Attenuation at 2 kHz (dB) | at least 40 | 53.8 | 53.5 | 54.1 | 2 (ac) |
-| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.42 | 0.34 | 0.41 | 2 (thd) |
+| Attenuation at 2 kHz (dB) | at least 40 | 53.8 | 53.6 | 54.1 | 2 (ac) |
+| THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.42 | 0.33 | 0.40 | 2 (thd) |
 | Input noise, 1 to 250 Hz, held pair (uVrms) | at most 60 | 30.2 | | | 2 (noise) |
 | Output offset sigma (mV) | at most 6 | | 2.16 (30 samples) | | 1 and 2 (offset) |
 | Samples unlatched | every one | | 30 of 30 | | 1 and 2 (offset) |
 | Power from VDD (uW) | at most 1.2 | 0.479 | | | 3 (power) |
-| Step overshoot (%) | 4 to 12 | 8.53 | | | 2 (step) |
-| Tuning loop phase margin (deg) | at least 45 | 68.0 | 82.7 | 57.2 | 2 (loop) |
-| Power-up settling (ms) | at most 20 | 8.3 | 11.3 | 9.9 | 3 (startup) |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 16.7 | 18.8 | 15.5 | 3 (startup) |
-| Model cutoff error (%) | within 5 | -0.18 | +0.01 | -0.20 | 2 (model) |
-| Dynamic range, stretch (dB) | at least 60 | 64.8 | | | 2 (model) |
+| Step overshoot (%) | 4 to 12 | 8.47 | | | 2 (step) |
+| Tuning loop phase margin (deg) | at least 45 | 70.3 | 83.7 | 60.3 | 2 (loop) |
+| Power-up settling (ms) | at most 20 | 8.2 | 10.2 | 8.5 | 3 (startup) |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 14.9 | 17.3 | 15.6 | 3 (startup) |
+| Model cutoff error (%) | within 5 | -0.27 | -0.05 | -0.29 | 2 (model) |
+| Model on its own loop, cutoff error (%) | within 5 | -0.28 | -0.27 | -0.28 | 2 (model) |
+| Model bench's tuning run, last 2 ms (mV) | at most 1 | 0.01 | 0.45 | 0.05 | 2 (model) |
+| Output polarity at 0.1 Hz | +1 | +1 | +1 | +1 | 2 (model) |
+| Dynamic range, stretch (dB) | at least 60 | 65.2 | | | 2 (model) |
 | Tones, clocked against held pair (%) | within 0.1 | +0.01 | | | 3 (power) |
-| Held Vr against 2·Is/(fclk·Cs) (%) | within 0.5 | -0.20 | -0.17 | -0.23 | 1 (clock_path) |
+| Held Vr against 2·Is/(fclk·Cs) (%) | within 0.5 | -0.20 | -0.16 | -0.22 | 1 (clock_path) |
 | Held pair's common mode against VCM (mV) | within 2 | -0.28 | -0.28 | -0.33 | 1 (clock_path) |
-| Held Vr (mV) | | 28.79 | 25.61 | 32.59 | 1 (clock_path) |
+| Held Vr (mV) | | 28.79 | 25.62 | 32.60 | 1 (clock_path) |
 | Clock loss flagged after the last sample (periods) | 1.5 to 6 | 2.54 | 2.63 | 2.52 | 1 (clock_guard_block) |
 | Sample phase after the clock's return (periods) | 3 to 8 | 4.0 | 5.0 | 4.0 | 1 (clock_guard_block) |
 | Samples onto the hold before the replica takes it (periods) | at least 2 | 4.0 | 4.0 | 3.0 | 1 (clock_guard_block) |
 | Clock guard power (nW) | at most 5 | 1.09 | 0.97 | 4.01 | 1 (clock_guard_block) |
-| VDDL (V) | | 1.347 | 1.441 | 1.205 | 3 (startup) |
+| VDDL (V) | | 1.347 | 1.440 | 1.205 | 3 (startup) |
 | VCM (V) | | 0.469 | 0.521 | 0.410 | 3 (startup) |
 
 The noise is .noise on the held pair, with the rail's own noise in it but
@@ -185,26 +193,29 @@ tones (125, 250, 375 and 2000 Hz over 14 to 30 ms, the clock started at
 apart. The same check at slow and fast is `make tones-check`
 (records/tones_check.txt, on the tree before the clock guard): +0.04 % at slow, while both runs at fast had
 not finished after 60 minutes and were stopped, which stands in
-signoff/pending. The cutoff moves by 1.8 % over the three
+signoff/pending. The cutoff moves by 1.6 % over the three
 corners, where the resistor mode's moves by 58 %, because Cs and the
 ladder's capacitors are the same MIM: the held Vr follows 1/Cs and Gm with
 it. The held pair sits 0.28 to 0.33 mV below VCM, and the held Vr within
-0.17 to 0.23 % of 2·Is/(fclk·Cs) with Is read at the SC nodes. The clock
+0.16 to 0.22 % of 2·Is/(fclk·Cs) with Is read at the SC nodes. The clock
 path's blocks are also judged in the resistor mode's configuration
 (section 11.1 of the datasheet). Over the crossings of the specification's
 ranges the cutoff stayed within 247.3 to 253.4 Hz before the clock guard
-was added (records/crossings_clk.txt),
+was added and any block was drawn but the FDDTA (records/crossings_clk.txt),
 and over 30 fixed-seed mismatch samples at tt it spreads 2.20 % sigma, 238.2
-to 257.3 Hz (records/mismatch_fc_clock.txt), against the project's aim of
-2 %, which stands in signoff/pending. A clock guard clamps the SC nodes to
+to 257.3 Hz, on the schematic OTA, bias and ladder capacitors
+(records/mismatch_fc_clock.txt); neither record was run again on the drawn
+blocks. That spread stands against the project's aim of 2 % in
+signoff/pending. A clock guard clamps the SC nodes to
 VCM while the clock is lost, releases the sample phase a few periods after
 it returns and keeps the replica on the R pair until the hold is valid;
 after a late clock, a 5 ms clock gap and MODE falling or rising the filter
 settles within 9.7 ms of the event at every corner, and VDDL moves under
-2 mV when the clock returns (records/clock_cases.txt). The 10 ms supply
-ramp settles 16.7 and 18.8 ms from its start at tt and slow, inside the
-specification's 20 ms but past the project's 16, and stands in
-signoff/pending.
+2 mV when the clock returns (records/clock_cases.txt, before the blocks
+were drawn). With the drawn blocks the 10 ms supply ramp settles 14.9,
+17.3 and 15.6 ms from its start at tt, slow and fast (table above), inside
+the specification's 20 ms but past the project's 16 at slow, which stands
+in signoff/pending.
 
 ## 4. Use
 
@@ -231,52 +242,57 @@ whole, on each configuration in signoff/, the clock mode's first:
 
     make test
 
-The last `.ci/run`, on a fresh clone of commit d7fd45a, ran the clock
-mode's configuration to SIGNOFF PASS in 29 minutes. Its resistor-mode
-configuration then took 23 minutes and failed on the planted fault of the
-FDDTA's second port, which the model bench refuses at slow and which now
-stands in signoff/pending, so the run stopped there. The resistor mode's
-configuration, the drawn FDDTA's and `make typical` then ran again on a
-fresh clone of commit 3198804, with the same netlists and the pending
-row added, in 32 minutes (SIGNOFF OPEN, its open items all in signoff/pending), under one minute (SIGNOFF PASS), and `make typical` was still running on that clone when this was written. The
+The last `.ci/run`, on a fresh clone of commit 7cd1050 with HOME empty,
+ran the clock mode's configuration to SIGNOFF PASS in 46 minutes and the
+resistor mode's to SIGNOFF OPEN in 39 minutes (its open items, the cutoff
+at slow and fast, in signoff/pending), with the drawn FDDTA's, OTA's and
+bias's configurations at SIGNOFF PASS in under a minute each. The ladder
+capacitors' configuration then ended in SIGNOFF FAIL, because its row
+gave no reason for a bench that does not use vdd, which the next commit
+mends; so the run stopped before `make typical`. That configuration
+(SIGNOFF PASS in under a minute), the unit tests and `make typical` were
+run again on a fresh clone of the mended tree. The drawn blocks make every run slower,
+so the clock mode's configuration takes 46 minutes against its 30-minute
+budget and the whole run about 95 minutes against 90, which stands in
+signoff/pending. The
 table below gives the CPU-minutes of each bench of the clock mode's
-configuration in the run of d7fd45a, summed over its corners and samples.
+configuration in the run of 7cd1050, summed over its corners and samples.
 Each run is one ngspice thread, and its minutes are its wall time from its
 run folder's first file to its last; with up to eleven runs on the 8 cores
 they overstate the CPU time by up to a third.
 
 | Bench | Layer | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| offset | 1 and 2 | 30 | 132.7 | 5.2 |
-| startup | 3 | 6 | 44.7 | 8.0 |
-| thd | 1 and 2 | 3 | 12.9 | 4.6 |
-| model | 1 and 2 | 3 | 9.6 | 3.5 |
-| power (tones check) | 1 and 3 | 1 | 8.7 | 8.7 |
-| step | 1 and 2 | 1 | 4.8 | 4.8 |
-| loop | 1 and 2 | 3 | 3.2 | 1.2 |
-| ac | 1 and 2 | 3 | 2.9 | 1.1 |
-| clock_path | 1 | 3 | 0.9 | 0.3 |
-| noise | 1 and 2 | 1 | 0.7 | 0.7 |
-| clock_guard_block | 1 | 3 | 0.4 | 0.2 |
-| Total | | 57 | 221.5 | |
+| offset | 1 and 2 | 30 | 214.2 | 8.7 |
+| startup | 3 | 6 | 56.4 | 10.5 |
+| model | 1 and 2 | 3 | 25.2 | 8.8 |
+| thd | 1 and 2 | 3 | 22.0 | 7.6 |
+| power (tones check) | 1 and 3 | 1 | 12.4 | 12.4 |
+| step | 1 and 2 | 1 | 8.9 | 8.9 |
+| loop | 1 and 2 | 3 | 6.5 | 2.5 |
+| ac | 1 and 2 | 3 | 5.7 | 2.1 |
+| clock_path | 1 | 3 | 2.1 | 0.7 |
+| noise | 1 and 2 | 1 | 1.2 | 1.2 |
+| clock_guard_block | 1 | 3 | 0.5 | 0.2 |
+| Total | | 57 | 355.1 | |
 
 The resistor mode's configuration spent its CPU-minutes as below in the
-same run of d7fd45a, and its three planted faults another 4.1 minutes of
-wall time.
+same run of 7cd1050; its three planted faults, each caught, took the rest
+of its 39 minutes.
 
 | Bench | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|
-| offset | 30 | 120.4 | 4.7 |
-| startup | 6 | 13.3 | 3.9 |
-| thd | 3 | 12.0 | 4.1 |
-| model | 3 | 6.2 | 2.6 |
-| ac | 9 | 4.9 | 0.6 |
-| step | 1 | 4.2 | 4.2 |
-| power | 1 | 3.4 | 3.4 |
-| sc_ref_block | 3 | 3.1 | 1.0 |
-| loop | 3 | 1.8 | 0.6 |
-| fddta_block, phase_gen_block, ota5t_block, is_divider_block, noise | 40 | 2.1 | 0.4 |
-| Total | 99 | 171.4 | |
+| offset | 30 | 158.5 | 6.5 |
+| startup | 6 | 19.4 | 5.4 |
+| thd | 3 | 17.9 | 6.1 |
+| model | 3 | 17.2 | 7.4 |
+| ac | 9 | 9.4 | 1.3 |
+| power | 1 | 5.8 | 5.8 |
+| step | 1 | 5.6 | 5.6 |
+| sc_ref_block | 3 | 3.4 | 1.2 |
+| loop | 3 | 3.3 | 1.3 |
+| fddta_block, noise, phase_gen_block, ota5t_block, is_divider_block | 40 | 3.1 | 0.7 |
+| Total | 99 | 243.7 | |
 
 `make test` builds the drawn blocks' GDS first (`make layout`, into
 build/gds/; it is never committed), and `make layout-NAME` builds one.
@@ -288,7 +304,9 @@ VDDL, Gm, A0 and c3/c1), `make noise-contributors` (the largest
 input-referred noise groups at 10 Hz and 200 Hz) and `make startup-corners`
 (VDDL, pass gate, OTA tail and ceiling at each corner). The runs too long
 for CI write their results, failures included, under records/, each naming
-the command that made it:
+the command that made it. All but model_thd.txt were made with the FDDTA
+as the only drawn block and were not run again on the drawn OTA, bias and
+ladder capacitors:
 
 | Target | Record | Contents |
 |---|---|---|
