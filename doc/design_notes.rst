@@ -1123,3 +1123,16 @@ The failures met while drawing:
 - In the first cut, tracks of different nodes ran side by side and n1n to
   n2p and n2n to outp each picked up 68 fF. Grounded tracks now separate
   the nodes.
+
+8.4 The drawn blocks in the filter
+----------------------------------
+
+With all four blocks drawn the cutoff at tt reads 240.41 Hz in the
+resistor mode against 244.98 Hz with every block a schematic (ac at tt,
+extracted and --schematic), -1.86 %, of which the FDDTA alone takes -0.92 %.
+The plates were not trimmed again, since both modes' cutoffs stay where
+they were set: 240.4 Hz in the resistor mode and 251.2 Hz in the clock mode
+at tt (the sign-off runs of the .ci/run of commit 7cd1050). Every run of
+the filter is slower on the extracted blocks, the clock mode's benches
+taking 355 CPU-minutes where they took 222, so the clock mode's
+configuration no longer fits its 30 minutes on 8 cores (signoff/pending).

@@ -73,9 +73,10 @@ module fddta_va(inpp, inpn, innp, innn, outp, outn, vddl, vss);
         isc1 = gm*vs*scale*limexp(kcm*vc1);
         isc2 = gm*vs*scale*limexp(kcm*vc2);
 
-        // The sinh bends over to the strings' overload current. A fourth-
-        // order knee leaves the small-signal cubic, and so the THD, alone.
-        // sinh through limexp, so that Newton's trial steps cannot overflow
+        // The sinh runs through limexp, so that Newton's trial steps cannot
+        // overflow, and bends over to the strings' overload current. A
+        // fourth-order knee leaves the small-signal cubic, and so the THD,
+        // alone.
         law = 0.5*isc1*(limexp(vd1/vs) - limexp(-vd1/vs))
             - 0.5*isc2*(limexp(vd2/vs) - limexp(-vd2/vs));
         knee = law*law/(ilim*scale*ilim*scale);

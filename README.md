@@ -217,6 +217,25 @@ were drawn). With the drawn blocks the 10 ms supply ramp settles 14.9,
 the specification's 20 ms but past the project's 16 at slow, which stands
 in signoff/pending.
 
+### 3.3 Drawn blocks
+
+Each drawn block has a configuration of its own (signoff/NAME.toml), which
+runs DRC in Magic and in the kit's KLayout deck, LVS against its schematic,
+capacitance extraction, one row on the block alone and a planted layout
+fault, each caught by LVS. The table below gives them from the same run of
+`.ci/run` (the ladder capacitors' from the rerun on the mended tree).
+
+| Block | Area (um2) | Wiring (fF) | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| FDDTA | 4 507 | 543 | gain A0 (V/V) | at least 20 | 181.7 | 177.5 | 183.7 |
+| Error OTA | 47 445 | 4 704 | offset over 30 samples (mV) | within 1 | | 0.23 sigma, worst 0.48 | |
+| Bias | 36 322 | 1 524 | Iref/I(ik) | 9.9 to 10.1 | 10.001 | 10.001 | 10.001 |
+| Ladder capacitors | 77 980 | 1 132 | C2/C1 | 2.0794 to 2.1003 | 2.0847 | 2.0861 | 2.0833 |
+
+With only the FDDTA drawn its extraction moves the cutoff at tt by -0.92 %
+from the schematic, and the three other blocks' by another -0.94 % (ac at
+tt, design notes sections 1.8 and 8).
+
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -232,9 +251,10 @@ power) runs in both modes and prints its figures with:
 It builds the layout and the Python environment first, then runs the
 resistor mode's ac, step and power benches and the clock mode's ac and step
 benches on the held pair with the clock path's own bench, both modes side
-by side, in 2.8 minutes on 8 cores (the last run of `.ci/run`, on a fresh
-clone of the commit that made them run side by side). The clock mode's power comes from a
-clocked run that takes about 13 CPU-minutes, so it is left to `make test`.
+by side, in 6.3 minutes on 8 cores (on a fresh clone of commit e3d1ff8,
+with the drawn blocks extracted), against the 5 minutes planned for it,
+which stands in signoff/pending. The clock mode's power comes from a
+clocked run that takes about 12 CPU-minutes, so it is left to `make test`.
 `make typical-resistor` and `make typical-clock` run one mode each.
 
 The test command runs the unit tests of the scripts and `signoff run`,
