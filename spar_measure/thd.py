@@ -12,7 +12,7 @@ SAMPLES_PER_PERIOD = 1024
 
 # Power beside the fundamental and between the harmonics, against the
 # fundamental, above which the tone is taken to be off the frequency given.
-# A 51 Hz tone read as 50 Hz over two periods leaks about 2 % there.
+# A 51 Hz tone read as 50 Hz over two periods leaks 6.3 % there.
 LEAK_BOUND = 1e-3
 
 
