@@ -80,6 +80,27 @@ input-cm: layout
 
 .PHONY: input-cm
 
+# power-up after a supply dropout, at slow for off times from 0.3 to
+# 40 ms and at tt and fast for two, recorded in records/dropout.txt;
+# about 7 CPU-minutes a run (signoff sim exits 1 where a point misses a
+# row, and the record keeps going)
+DROPOUT_JOBS       ?= 4
+DROPOUT_SLOW_SIM   := $(SIM) dropout --corner slow --at toff=0.3m,1m,3m,6m,10m,20m,30m,40m -j $(DROPOUT_JOBS) --out build/dropout/slow
+DROPOUT_CORNER_SIM := $(SIM) dropout --corner tt,fast --at toff=3m,20m -j $(DROPOUT_JOBS) --out build/dropout/corners
+
+dropout: layout
+	@{ echo "# dropout.txt  Power-up after a supply dropout (written by make dropout)"; \
+	   echo "# commands: $(DROPOUT_SLOW_SIM)"; \
+	   echo "#           $(DROPOUT_CORNER_SIM)"; \
+	   echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC'), tree: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff ':!signoff/pending' || echo ', with uncommitted edits')"; \
+	   echo "# off_ms: supply off time; vddl_return_v: VDDL as the supply returns; branch_max_v: highest"; \
+	   echo "# snode in the 2 ms after, near VDD when the start-up branch ran; settle_ms: from the return"; \
+	   $(DROPOUT_SLOW_SIM) 2>&1; echo "# exit status $$?"; \
+	   $(DROPOUT_CORNER_SIM) 2>&1; echo "# exit status $$?"; } > records/dropout.txt
+	@grep settle_ms records/dropout.txt | sed 's/:.*settle_ms=/: settle_ms=/'
+
+.PHONY: dropout
+
 # block benches at the corner crossings, recorded in records/crossings.txt
 # about 35 CPU-minutes on 2 cores; the clock mode's filter benches go to
 # records/crossings_clk.txt
