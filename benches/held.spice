@@ -30,6 +30,10 @@ rb    hb    hbot  {mode > 0.5 ? 1 : 1e15}
 
 * valid latch
 * smooth steps, since a hard step through 1 Ohm stalls the time step
-bv    vl    0     v = mode*v(vdd)*0.5*(1 + tanh((0.5*v(vdd) - v(snode))/20m))*min(max((time - tvalid)/10u + 1, 0), 1)
+* In an operating point the latch is set, as a running clock leaves it,
+* and the start-up branch clears it in transients only. Cleared by snode
+* in the operating point too, the loop through the latch defeated gmin
+* and source stepping at slow and fast.
+bv    vl    0     v = mode*v(vdd)*(time > 0 ? 0.5*(1 + tanh((0.5*v(vdd) - v(snode))/20m)) : 1)*min(max((time - tvalid)/10u + 1, 0), 1)
 rv    vl    valid {mode > 0.5 ? 1 : 1e15}
 .ends

@@ -12,7 +12,7 @@ xopen vddl vcm pg pg iref clk mode vdd vss  tune_open
 *----------------------------------------------------------------
 * Reference copies
 *----------------------------------------------------------------
-xbias iref rtopc rbotc rp tail sdn ssense idiv vdd vss  bias
+xbias iref rtopc rbotc rp tail sdn snode idiv vdd vss  bias
 
 * The R copies are cut at their outputs in clock mode. A switch there
 * carries the copy's current without joining R, since R is fed by a
@@ -99,35 +99,32 @@ xcr13 vddl vss  sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 *----------------------------------------------------------------
 * Start-up
 *----------------------------------------------------------------
-* While VDDL is below about 1 V the sense stack is off, spu holds
-* ssense high, and snode, two inverters on, closes the switch, which
-* pulls the pass gate down with sdn. The branch releases above the rail
-* at which the replica can balance (about 0.7 V at slow) and below the
-* lowest settled rail (1.19 V), so a supply that returns while Crail
-* still holds 0.4 to 0.6 V powers up as from zero.
-* Two lvt 0.42/20 in series pass the 5 nA of spu at VDDL = 0.96 V (tt),
-* 1.07 V (slow) and 0.84 V (fast).
-xsen  ssense vddl   sx   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20  ad=0.12 as=0.12 pd=1.4  ps=1.4
-xsd   sx     sx     vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20  ad=0.12 as=0.12 pd=1.4  ps=1.4
+* While VDDL is below about 0.8 V the sense device is off, spu holds
+* snode high, and the switches pull the pass gate down with sdn. The
+* branch must release above any rail that a supply dropout leaves on
+* Crail (up to 0.57 V at slow), so that the supply's return powers up
+* as from zero, and well below the lowest settled rail (1.19 V).
+* The thick-oxide device passes the 5 nA of spu at VDDL = 0.81 V (tt),
+* 0.88 V (slow) and 0.71 V (fast). It stays in triode once released,
+* carrying only the 5 nA.
+xsen  snode  vddl   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.12 as=0.12 pd=1.4  ps=1.4
+* The switches connect the pass gate to the sink.
+* 1/1 passes the 80 nA of sdn with little VGS.
+xsw   pg     snode  sp   vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss   sp     snode  sdn  vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A copy of the pass device on sp takes the sink's 80 nA as the gate
+* nears the level at which it carries that current, so the gate stops
+* close to its settled level rather than at vss. Pulled below it, the
+* rail overshoots and the OTA's 2 nA must bring the gate back.
+* 0.84/20 stops the gate 15, 33 and 71 mV above its settled level at
+* slow, tt and fast. The copy draws nothing while xss is off.
+xpk   sp     sp     vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=20  ad=0.24 as=0.24 pd=2.26 ps=2.26
 * zoff, low while the branch runs, shorts the OTA's zero resistor.
 * 1/20 holds the current through both devices to at most 66 nA at tt and
-* 230 nA at fast while the input crosses over, once at power-up. ssense
-* rests at the diode's 0.45 V, not at vss, which leaves about 1.3 nA in
-* the pull-down.
-xzip  zoff   ssense vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzin  zoff   ssense vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* snode swings rail to rail, for the switch and the clock guard
-xsip  snode  zoff   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsin  snode  zoff   vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch sized to pass the 80 nA of sdn with little VGS
-xsw   pg     snode  sdn  vss  sky130_fd_pr__nfet_01v8      w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-* A copy of the pass device takes the 80 nA of sdn as the gate nears
-* it, so the gate stops close to its settled level rather than at vss.
-* Pulled below it, the rail overshoots and the OTA's 2 nA must bring the
-* gate back. 0.84/20 stops the gate 15, 33 and 71 mV above its settled
-* level at slow, tt and fast. The copy draws nothing once zoff is high.
-xpks  pks    zoff   vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpk   sdn    sdn    pks  vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=20  ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 230 nA at fast while snode crosses over, once at power-up; snode sits at
+* a rail otherwise.
+xzip  zoff   snode  vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzin  zoff   snode  vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *----------------------------------------------------------------
 * Common-mode level
@@ -177,8 +174,6 @@ cw13 gbot  vss 20f
 cw14 rtopc vss 3f
 cw15 rbotc vss 3f
 cw16 zoff  vss 3f
-cw17 ssense vss 5f
-cw18 sx    vss 3f
-cw19 pks   vss 3f
+cw17 sp    vss 3f
 
 .ends
