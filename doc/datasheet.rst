@@ -31,9 +31,11 @@ the filter with the FDDTA, the error OTA, the bias and the ladder's
 capacitors extracted from their layouts (section 9) and the rest of the
 tuning loop, the clock path and the top level as schematics, unless a table
 says otherwise. Model figures come from the Verilog-A FDDTA of section 10.
-The records of the runs too long for CI (records/) were made with the FDDTA
-as the only drawn block, except records/model_thd.txt, and were not run
-again since; each names the tree it ran on.
+Of the records of the runs too long for CI (records/), dropout.txt and
+supply_ripple.txt were made on the present circuit, and model_thd.txt on
+the four drawn blocks before the start-up branch took its present form.
+The others were made with the FDDTA as the only drawn block and were not
+run again since. Each names the tree it ran on.
 
 2. Block diagram
 ================
@@ -201,6 +203,44 @@ the ladder's capacitors extracted. Figures in bold miss their row.
 Before the zero the loop read 55.5, 54.7 and 60.9 degrees, power-up 9.6,
 10.8 and 7.4 ms (16.8, 18.9 and 15.7 ms with the 10 ms ramp) and THD 0.48,
 0.69 and 0.27 %.
+
+Power-up is timed from the start of the supply ramp and counts as settled
+once VDDL and the replica balance stay within 1 mV of their final values.
+A start-up branch pulls the pass gate down while VDDL is below about 0.8 V,
+which lies above every rail that a dropout leaves on the rail capacitor and
+well below the lowest settled rail, so a supply that drops out and returns
+while that capacitor still holds charge powers up as from zero. The table below gives
+the settling after such a dropout, timed from the start of the supply's
+return, for a supply that ran 12 ms, fell to 0 V in 100 us, stayed off for
+the time given and came back in 100 us (make dropout, records/dropout.txt,
+tree 262eab4). The slow corner keeps the most charge on the rail and
+settles last. The startup_dropout row holds its 3 and 20 ms cases in every
+sign-off run of the resistor mode. The clock mode shares the branch, but
+the project runs no dropout in that mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply off (ms)
+     - VDDL at the return (V)
+     - Settled after the return (ms)
+   * - slow
+     - 0.3, 1, 3, 6
+     - 0.566, 0.541, 0.513, 0.491
+     - 6.50, 6.69, 6.79, 6.84
+   * - slow
+     - 10, 20, 30, 40
+     - 0.472, 0.441, 0.419, 0.400
+     - 6.90, 7.02, 7.04, 7.13
+   * - tt
+     - 3, 20
+     - 0.440, 0.363
+     - 5.98, 6.26
+   * - fast
+     - 3, 20
+     - 0.320, 0.230
+     - 6.24, 5.83
 
 The response, the input noise density and the step response at typical
 are drawn below (make plots).

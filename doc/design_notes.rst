@@ -400,6 +400,74 @@ Two first cuts failed:
   7.4 ms, 16.8, 18.9 and 15.7 ms); the better-damped loop is the likely
   reason, which was not run apart.
 
+3.6 Power-up after a supply dropout
+-----------------------------------
+
+A supply that drops out for a few milliseconds leaves Crail charged. VDDL
+first falls with VDD through the pass device's drain junction, then the
+rail's loads drain it slowly, so the supply comes back to a rail of 0.40 to
+0.57 V at slow for 40 ms down to 0.3 ms off (records/dropout.txt). With
+the branch's sense an lvt 0.42/20 that let go at about 0.45 V, those rails
+were at or above its threshold, and the branch did not fire. The pass gate,
+whose capacitor returns to VDD, came back near 1.06 V with the supply, the
+pass device nearly off. At such a rail the replica cannot deliver Iref/k,
+and the gate fell only as fast as the OTA's 2 nA slews the 40 pF. The
+dropout bench read 21.4 and 24.1 ms after the return at slow for 3 and
+20 ms off, against the 20 ms of the startup row (dropout at slow on tree
+94a3cc6 with the bench added, sparse solver). No earlier bench returned
+the supply while the rail held charge, so none saw it.
+
+Attempts:
+
+1. The sense made of two lvt 0.42/20 in series, so that the branch ran
+   until VDDL passed 0.96, 1.07 and 0.84 V at tt, slow and fast (own DC
+   runs of the sense with the bias block's 5 nA pull-up). Its node then
+   rested at the lower device's 0.45 V, and two inverters restored the
+   switch's gate to the rails. The dropout cases settled in 8.8 ms, but
+   the cold power-up at slow took 11.1 ms, and 20.4 ms with the 10 ms ramp
+   (startup), against 8.2 and 16.0 before, and tt and fast took 10.1 and
+   8.9 ms. The 80 nA pulled the gate to 0.17 V against its settled 0.39 V
+   before the branch let go, VDDL overshot to 1.49 V, and the OTA then
+   took 10 ms to bring the gate back (an own run of the startup deck at
+   slow with the branch's nodes saved).
+2. As attempt 1, with a copy of the pass device (0.84/20) from VDD to the
+   sink, switched in while the branch runs. As the gate nears the level at
+   which the copy carries the sink's 80 nA, the copy takes the current,
+   so the gate stops 15, 33 and 71 mV above its settled level at slow, tt
+   and fast instead of at VSS (own operating points of the bias block into
+   the copy, at each corner's settled gate). Power-up took 5.68, 7.09 and
+   5.55 ms, 12.9, 14.9 and 12.1 ms with the 10 ms ramp, and 6.3 to 6.9 ms
+   after dropouts of 0.3 to 40 ms at slow (make dropout on tree a0fa626).
+   But the operating point no longer converged at slow: gmin and source
+   stepping failed, and ngspice's 10 us transient operating point left
+   VDDL near 0 V, so the ac bench read 100.9 Hz and the supply-ripple
+   bench a rail of 0.05 V. With
+   the copy on the sink side of a second switch the resistor mode
+   converged by gmin stepping, but the clock mode's held pair still failed
+   at slow.
+3. One thick-oxide sense device, nfet_g5v0d10v5 0.42/20, whose node swings
+   rail to rail as the lvt device's did, so no inverter is needed. It
+   passes the 5 nA of spu at VDDL = 0.81, 0.88 and 0.71 V at tt, slow and
+   fast (own DC runs as in attempt 1), above every rail that the dropouts
+   left and 0.48 V or more below the lowest settled rail (1.19 V, ff with
+   R and C high at 70 C). The copy of attempt 2 sits on the sink side of
+   the second switch, where it draws nothing once the branch has let go.
+   The held pair's bench model of the clock guard's valid latch now takes
+   the latch as set in an operating point, as a running clock leaves it,
+   and lets the start-up branch clear it in transients only. Cleared by
+   the branch's node in the operating point too, the loop through it
+   defeated gmin and source stepping at slow and fast with this sense,
+   where the single lvt sense had converged. The operating points of the
+   ac, loop and noise benches of both modes at the three corners then
+   converge by gmin stepping, and their figures lie within 0.1 Hz, 0.1
+   degree and 0.1 uVrms of those of the sign-off run of commit 7cd1050
+   (signoff sim of those benches in each configuration).
+
+Attempt 3 is kept. Its figures, from the sign-off runs and make dropout,
+are in the datasheet, sections 4 and 11.2. The dropout bench runs with
+KLU, which read the 3 ms case at slow within 0.03 ms of the sparse solver
+in half the time.
+
 4. Cutoff over the corners
 ==========================
 

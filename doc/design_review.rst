@@ -55,8 +55,9 @@ The table below holds one row for each finding.
        the OTA's offset decides the sign. A wrong-sign slow sample leaks pA
        into Crail and takes seconds to start.
      - breaks startup, unlatched
-     - A start-up branch senses VDDL with an lvt NMOS and pulls the pass gate
-       down with about 80 nA until VDDL passes about 0.44 V.
+     - A start-up branch senses VDDL with a thick-oxide NMOS and pulls the
+       pass gate down with about 80 nA, toward a copy of the pass device,
+       until VDDL passes about 0.8 V (row 35).
      - startup at every corner; offset.unlatched over 30 slow samples;
        make mismatch-startup (records/mismatch_startup.txt)
    * - 4
@@ -404,3 +405,9 @@ The table below holds one row for each finding.
      - CLK and MODE now follow the VDD node in the benches' clock and mode
        sources.
      - startup and startup_slow_ramp rows of the clock mode at every corner
+   * - 35
+     - After 3 to 20 ms off, Crail holds VDDL above the start-up threshold
+       and slow settles in 21 to 24 ms.
+     - breaks startup after a dropout
+     - Thick-oxide sense near 0.8 V, pass-device copy parks the gate
+     - startup_dropout row, make dropout

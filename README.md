@@ -324,9 +324,10 @@ VDDL, Gm, A0 and c3/c1), `make noise-contributors` (the largest
 input-referred noise groups at 10 Hz and 200 Hz) and `make startup-corners`
 (VDDL, pass gate, OTA tail and ceiling at each corner). The runs too long
 for CI write their results, failures included, under records/, each naming
-the command that made it. All but model_thd.txt were made with the FDDTA
-as the only drawn block and were not run again on the drawn OTA, bias and
-ladder capacitors:
+the command that made it. dropout.txt and supply_ripple.txt were made on
+the present circuit, and model_thd.txt on the four drawn blocks before the
+start-up branch took its present form. The others were made with the FDDTA
+as the only drawn block and were not run again:
 
 | Target | Record | Contents |
 |---|---|---|
@@ -334,6 +335,7 @@ ladder capacitors:
 | `make supply-ripple` | supply_ripple.txt | rejection of 100 Hz ripple on VDD at VDDL, VCM and the outputs |
 | `make mismatch` | mismatch_startup.txt, mismatch_vcm.txt, mismatch_fc.txt, mismatch_thd.txt | 30 fixed-seed samples each: power-up, VCM against the ladder's trip point, cutoff at typical, THD at slow |
 | `make input-cm` | input_cm.txt | DC gain against the source's common mode |
+| `make dropout` | dropout.txt | power-up after a supply dropout, at slow for 0.3 to 40 ms off and at tt and fast for 3 and 20 ms |
 | `make cutoff-attempts` | cutoff_attempt_1.txt to _3.txt | the three tuning-resistor attempts of the cutoff row |
 | `make model-thd` | model_thd.txt | THD of the model filter from 50 to 400 mVpp at each corner, with the transistors at 100 and 200 mVpp |
 | `make tones-check` | tones_check.txt | the tones check of the held pair against the clocked filter at slow and fast |
