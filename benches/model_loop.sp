@@ -43,6 +43,8 @@ con   outn 0  1p
 * The rail that the loop settles to from the ramp is the nodeset of
 * the response run, model_loop_ac.sp, since the operating point alone
 * can land on the rail's dead state.
+* KLU is used for speed.
+.option klu
 .control
 pre_osdi $SIGNOFF_DIR/fddta.osdi
 set num_threads=1

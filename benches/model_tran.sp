@@ -35,6 +35,8 @@ con   outn 0  1p
 *----------------------------------------------------------------
 * Three periods, the last two of them measured. The tone settles within
 * the first, since the slowest pole decays in about 2 ms.
+* KLU is used for speed.
+.option klu
 .control
 pre_osdi $SIGNOFF_DIR/fddta.osdi
 set num_threads=1

@@ -38,6 +38,8 @@ con   outn 0  1p
 * Three periods, the last two of them measured, as on the model. At tt
 * the window from 20 to 60 ms reads the same THD to four digits as the
 * thd bench's window from 100 to 140 ms, at 100 and 200 mVpp.
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save outp outn

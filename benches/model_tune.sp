@@ -36,6 +36,8 @@ cwl   vddl 0    50f
 *----------------------------------------------------------------
 * Measurements
 *----------------------------------------------------------------
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save vddl vcm

@@ -39,6 +39,8 @@ con   outn 0  1p
 * Unlatched: 20 ms after the ramp, VDDL is within 2 % of its settled
 * value, the replica outputs agree within 1 mV and the output
 * differential is inside +/-50 mV.
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save outp outn xdut.vddl xdut.xtune.xopen.rp xdut.xtune.xopen.rn

@@ -33,6 +33,8 @@ con   outn 0  1p
 *----------------------------------------------------------------
 * Measurements
 *----------------------------------------------------------------
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save vdd vdd#branch xdut.vddl

@@ -46,6 +46,8 @@ but   ut   0    v = 8.617e-5*(temper + 273.15)
 * of rail. The output common mode must also be within 5 mV and the
 * output differential within 1 mV of theirs. Time counts from the
 * start of the ramp. The OTA ceiling is its tail node less 4 UT.
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save ut outp outn vcm xdut.vddl xdut.xtune.pg xdut.xtune.xopen.tail xdut.xtune.xopen.rp xdut.xtune.xopen.rn

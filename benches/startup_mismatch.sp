@@ -37,6 +37,8 @@ con   outn 0  1p
 * value, the output common mode within 5 mV and the output
 * differential within 1 mV of theirs. Unlatched as in the offset
 * bench, at 20.1 ms. The replica balance is rp - rn, settled.
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save outp outn vcm xdut.vddl xdut.xtune.xopen.rp xdut.xtune.xopen.rn

@@ -44,6 +44,8 @@ con   outn 0  1p
 * Harmonics by direct Fourier sums over the last two periods, on a
 * uniform grid, up to the ninth. The window is half-open, because a
 * sample at both ends leaks the end value into every harmonic.
+* KLU is used for speed.
+.option klu
 .control
 set num_threads=1
 save outp outn
