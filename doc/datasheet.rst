@@ -330,8 +330,9 @@ the design notes (section 4); none holds the row over the full ranges.
 
 A 100 Hz ripple on VDD, with the loop closed and the input at DC, reaches
 the nodes below attenuated by the figures given (make supply-ripple,
-records/supply_ripple.txt). The differential figure needs mismatch to be
-finite and is the least of 10 samples a corner.
+records/supply_ripple.txt, tree ab00c72, with the FDDTA, the error OTA, the
+bias and the ladder capacitors extracted). The differential figure needs
+mismatch to be finite and is the least of 10 samples a corner.
 
 .. list-table::
    :header-rows: 1
@@ -341,21 +342,21 @@ finite and is the least of 10 samples a corner.
      - slow (dB)
      - fast (dB)
    * - VDDL
-     - 45.0
-     - 25.3
-     - 45.9
+     - 40.5
+     - 25.9
+     - 40.6
    * - VCM
-     - 51.2
-     - 32.2
-     - 52.1
+     - 46.8
+     - 32.7
+     - 47.0
    * - Output common mode
-     - 52.1
-     - 32.3
-     - 53.1
+     - 47.7
+     - 33.0
+     - 47.7
    * - Differential output
-     - 96.2
-     - 76.6
-     - 99.0
+     - 88.8
+     - 74.2
+     - 92.8
 
 At slow the pass device has about 0.2 V across it, so VDDL follows the
 supply more closely.

@@ -350,16 +350,21 @@ of the load mirror by the same factor.
 
 make supply-ripple puts 100 Hz ripple on VDD, with the tuning loop closed
 and the input at DC, and records the rejection at VDDL, VCM, the output
-common mode and the differential output (records/supply_ripple.txt, FDDTA
-extracted). With no mismatch VDDL rejects it by 45.0, 25.3 and 45.9 dB at
-tt, slow and fast, VCM by 51.2, 32.2 and 52.1 dB and the output common mode
-by 52.1, 32.3 and 53.1 dB. At slow the pass device has only about 0.2 V
+common mode and the differential output (records/supply_ripple.txt, tree
+ab00c72, with the FDDTA, the error OTA, the bias and the ladder capacitors
+extracted). With no mismatch VDDL rejects it by 40.5, 25.9 and 40.6 dB at
+tt, slow and fast, VCM by 46.8, 32.7 and 47.0 dB and the output common mode
+by 47.7, 33.0 and 47.7 dB. At slow the pass device has only about 0.2 V
 across it (VDDL 1.405 V from 1.62 V), so its output conductance passes more
 of the ripple, and the loop's gain at 100 Hz, close to its crossover, does
 little to remove it. The differential output needs mismatch to see the
-ripple at all: over 10 samples a corner it rejects it by at least 96.2,
-76.6 and 99.0 dB. No row of the specification holds supply rejection; the
-figures go to the datasheet.
+ripple at all: over 10 samples a corner it rejects it by at least 88.8,
+74.2 and 92.8 dB. No row of the specification holds supply rejection; the
+figures go to the datasheet. The record before this one, made on tree
+4c7c144 with only the FDDTA drawn, read 45.0 and 45.9 dB on VDDL at tt and
+fast; the datasheet quoted it after the error OTA and the bias were drawn,
+which took about 4.5 dB at both corners. Which part of those layouts
+passes the ripple was not looked into.
 
 3.5 A zero for the loop's margin
 --------------------------------

@@ -190,11 +190,12 @@ The table below holds one row for each finding.
        about -55 dB at tt, because the pass device has little voltage
        across it. The differential output rejects it by far more.
      - no row, datasheet figure
-     - None needed. On the extracted FDDTA VDDL rejects the ripple by
-       45.0, 25.3 and 45.9 dB at tt, slow and fast, the output common mode
-       by 52.1, 32.3 and 53.1 dB, and the differential output by at least
-       76.6 dB over 10 mismatch samples a corner (design notes 3.4). The
-       figures go to the datasheet.
+     - None needed. With the FDDTA, the error OTA, the bias and the
+       ladder capacitors extracted, VDDL rejects the ripple by 40.5, 25.9
+       and 40.6 dB at tt, slow and fast, the output common mode by 47.7,
+       33.0 and 47.7 dB, and the differential output by at least 74.2 dB
+       over 10 mismatch samples a corner (design notes 3.4). The figures
+       go to the datasheet.
      - make supply-ripple (records/supply_ripple.txt)
    * - 16
      - The startup bench called VDDL settled within 1 % of its end value,
