@@ -23,17 +23,38 @@ typical-clock: layout venv
 	$(CLK_SIM) ac step clock_path --corner tt -j 3
 
 # unit tests of the scripts, then the whole sign-off on every
-# configuration, the clock mode's first for its long clocked runs, then
-# the drawn blocks' own
-CONFIGS := $(CLK_CONFIG) $(CONFIG) signoff/fddta.toml signoff/ota5t.toml signoff/bias.toml signoff/ladder_caps.toml
+# configuration: the two filter configurations side by side, then the
+# drawn blocks' own. Each filter configuration's last runs are a few long
+# ones (the clocked power-ups, the dropouts), so run one after the other
+# they leave most cores idle at their ends. Side by side they hold 11
+# single-threaded runs on 8 cores, about 16 GB, and each one's last long
+# runs overlap the other's work; the clock mode has the more work and
+# takes 6 of them.
+CLK_JOBS := 6
+RES_JOBS := 5
+BLOCK_CONFIGS := signoff/fddta.toml signoff/ota5t.toml signoff/bias.toml signoff/ladder_caps.toml
+
+# one sign-off run, timed: $(1) the configuration, $(2) its cores
+signoff_run = echo "== signoff run $(1) -j $(2)"; start=$$(date +%s); \
+	signoff run $(1) -j $(2); status=$$?; \
+	echo "== $(1) took $$(( ($$(date +%s) - start) / 60 )) minutes"; exit $$status
+
+.PHONY: signoff-clock signoff-resistor
 
 test: layout venv
 	$(PYTHON) -m unittest discover -s tests -v
-	@set -e; for c in $(CONFIGS); do \
+	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-clock signoff-resistor
+	@set -e; for c in $(BLOCK_CONFIGS); do \
 	    echo "== signoff run $$c"; start=$$(date +%s); signoff run $$c; \
 	    echo "== $$c took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+signoff-clock:
+	@$(call signoff_run,$(CLK_CONFIG),$(CLK_JOBS))
+
+signoff-resistor:
+	@$(call signoff_run,$(CONFIG),$(RES_JOBS))
 
 # Python environment of the measurement package, made again when
 # requirements.txt changes
