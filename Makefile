@@ -26,7 +26,7 @@ typical-clock: layout venv
 # configuration: the two filter configurations side by side, then the
 # drawn blocks' own. Each filter configuration's last runs are a few long
 # ones (the clocked power-ups, the dropouts), so run one after the other
-# they leave most cores idle at their ends. Side by side they hold 11
+# they leave cores idle at their ends. Side by side they hold 11
 # single-threaded runs on 8 cores, about 16 GB, and each one's last long
 # runs overlap the other's work; the clock mode has the more work and
 # takes 6 of them.

@@ -115,7 +115,7 @@ The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 C), slow (ss, resistor and capacitor high, 1.62 V, 0 C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 C). All figures come from
 one ``signoff run signoff/spar_ladder.toml``, the run of ``.ci/run`` on a
-fresh clone of commit 7cd1050, with the FDDTA, the error OTA, the bias and
+fresh clone of commit ab00c72, with the FDDTA, the error OTA, the bias and
 the ladder's capacitors extracted. Figures in bold miss their row.
 
 .. list-table::
@@ -160,7 +160,7 @@ the ladder's capacitors extracted. Figures in bold miss their row.
    * - Output offset sigma, 30 samples (mV)
      - at most 6
      -
-     - 2.14
+     - 1.87
      -
      - offset
    * - Samples starting unlatched
@@ -189,16 +189,22 @@ the ladder's capacitors extracted. Figures in bold miss their row.
      - loop
    * - Power-up settling (ms)
      - at most 20
-     - 7.6
-     - 8.2
-     - 5.2
+     - 5.7
+     - 7.1
+     - 5.5
      - startup
    * - Power-up settling, 10 ms ramp (ms)
      - at most 20
-     - 14.2
-     - 16.0
      - 13.4
+     - 15.4
+     - 12.7
      - startup
+   * - Power-up after 3 and 20 ms off, from the return (ms)
+     - at most 20
+     -
+     - 6.8, 7.0
+     -
+     - dropout
 
 Before the zero the loop read 55.5, 54.7 and 60.9 degrees, power-up 9.6,
 10.8 and 7.4 ms (16.8, 18.9 and 15.7 ms with the 10 ms ramp) and THD 0.48,
@@ -742,7 +748,7 @@ corner and sample, and the pair following VCM through the SC node's lag of
 with the resistor mode's own analyses. Power-up, power and a check of the
 held pair against the clocked filter run clocked. The table below gives
 the figures of ``signoff run signoff/spar_ladder_clk.toml`` in the run of ``.ci/run``
-on a fresh clone of commit 7cd1050, with the FDDTA, the error OTA, the
+on a fresh clone of commit ab00c72, with the FDDTA, the error OTA, the
 bias and the ladder's capacitors extracted.
 
 .. list-table::
@@ -755,7 +761,7 @@ bias and the ladder's capacitors extracted.
    * - Cutoff (Hz)
      - 251.2
      - 253.1
-     - 249.1
+     - 249.0
    * - DC gain (dB)
      - -0.10
      - -0.10
@@ -785,12 +791,12 @@ bias and the ladder's capacitors extracted.
      -
      -
    * - Power-up settling, 100 us and 10 ms ramps (ms)
-     - 8.2, 14.9
-     - 10.2, 17.3
-     - 8.5, 15.6
+     - 6.5, 14.3
+     - 8.3, 16.4
+     - 8.6, 14.9
    * - Output offset sigma, 30 samples (mV)
      -
-     - 2.16
+     - 1.87
      -
    * - Samples unlatched
      -
@@ -801,9 +807,9 @@ bias and the ladder's capacitors extracted.
      -
      -
    * - Model cutoff error (%)
-     - -0.27
-     - -0.05
-     - -0.29
+     - -0.28
+     - -0.42
+     - -0.28
    * - Model on its own loop, cutoff error (%)
      - -0.28
      - -0.27
@@ -874,7 +880,7 @@ and the cutoff with it. The table below sets the two modes side by side
      - 1.237
      - 1.205
      - 306.5
-     - 249.1
+     - 249.0
 
 Over the crossings of the specification's ranges the clock mode's cutoff
 stays within 247.3 to 253.4 Hz (fast at 0 C and slow at 70 C), the loop's

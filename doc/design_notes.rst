@@ -767,6 +767,26 @@ kit devices and 27 parsing the kit's 360 000 lines (rusage of a 3 ms clocked
 run of the ac bench at fast, whose analysis took 106 seconds). That is about
 an eighth of a clocked offset sample.
 
+The start-up branch of section 3.6 made the sign-off slower, and a run of
+the project's CI on its commit did not finish within its two-hour limit,
+the clock mode's configuration alone taking 94 minutes. Two causes were
+measured. The clocked power-ups took 89 CPU-minutes against 56 (the tt
+case with the 10 ms ramp had not finished after 25 minutes, where the
+earlier circuit, run beside it, took 13). The
+operating points of the ac and loop benches no longer converge directly
+but by gmin stepping, which took a loop run from about 1 minute to 6 to 8;
+a node-set of the sense node at 0 V left the gmin stepping in place. The
+offset bench, 30 power-ups in each mode, had always used the sparse
+solver, where KLU reads the same offsets in half the time. The transient benches
+of the whole filter now use KLU, and make test runs the two filter
+configurations side by side, so that each one's last long runs overlap
+the other's work. In the offset's power-up nearly all of the Newton
+iterations fall in its first 3 ms, about 32 an accepted point between 1
+and 3 ms against 2 once the loop has settled (rusage of one slow sample of
+the resistor mode, run to 1, 3, 10 and 40 ms); neither gear integration,
+a larger itl4 nor a ten times larger abstol cut them. Their cause was not
+found.
+
 7.5 Loop margin at fast
 -----------------------
 
@@ -966,10 +986,13 @@ Attempts:
    area: 16.16 ms at slow and 51.7 degrees at fast, so the margin is lost
    to the higher gain, not to the gate's capacitance.
 
-None meets 16 ms, so the pass device stays at 0.84/12 and the target
-stands in signoff/pending. A mend has to keep the pass gate from riding
-the supply, for example by a start-up pull-down that holds while the OTA
-is saturated, and was not built.
+None meets 16 ms, so the pass device stays at 0.84/12. The start-up
+branch built later against supply dropouts (section 3.6) pulls the pass
+gate down while VDDL is below about 0.8 V and parks it near its settled
+level. With it the 10 ms ramp settles 14.3, 16.4 and 14.9 ms from its start at tt, slow
+and fast in clock mode (startup_slow_ramp row of the clock mode's
+configuration in the .ci/run of ab00c72). The slow corner is still 0.4 ms
+past the aim, which stands in signoff/pending.
 
 7.14 Matching in clock mode
 ---------------------------

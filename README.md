@@ -73,7 +73,7 @@ The table below gives each row of the specification at the three corners:
 tt (1.8 V, 27 °C), slow (ss, resistor and capacitor high, 1.62 V, 0 °C) and
 fast (ff, resistor and capacitor low, 1.98 V, 70 °C). Every figure comes from
 one `signoff run signoff/spar_ladder.toml` on the committed netlists (the
-run of `.ci/run` on a fresh clone of commit 7cd1050), with the FDDTA, the
+run of `.ci/run` on a fresh clone of commit ab00c72), with the FDDTA, the
 error OTA, the bias and the ladder's capacitors extracted from their
 layouts and the other blocks as schematics; the last column names the
 bench within that run. The model rows compare the
@@ -88,16 +88,17 @@ transistors. doc/datasheet.rst gives the full characteristics.
 | Attenuation at 2 kHz (dB) | at least 40 | 54.9 | 60.3 | 48.9 | ac |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.46 | 0.66 | 0.26 | thd |
 | Input noise, 1 to 250 Hz (uVrms) | at most 60 | 31.1 | | | noise |
-| Output offset sigma (mV) | at most 6 | | 2.14 (30 samples) | | offset |
+| Output offset sigma (mV) | at most 6 | | 1.87 (30 samples) | | offset |
 | Samples unlatched | every one | | 30 of 30 | | offset |
 | Power from VDD (uW) | at most 1.2 | 0.641 | | | power |
 | Step overshoot (%) | 4 to 12 | 8.47 | | | step |
 | Tuning loop phase margin (deg) | at least 45 | 70.3 | 73.9 | 71.5 | loop |
-| Power-up settling (ms) | at most 20 | 7.6 | 8.2 | 5.2 | startup |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 14.2 | 16.0 | 13.4 | startup |
-| Model cutoff error (%) | within 5 | -0.27 | -0.28 | -0.28 | model |
+| Power-up settling (ms) | at most 20 | 5.7 | 7.1 | 5.5 | startup |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 13.4 | 15.4 | 12.7 | startup |
+| Power-up after 3 and 20 ms off, from the return (ms) | at most 20 | | 6.8, 7.0 | | dropout |
+| Model cutoff error (%) | within 5 | -0.27 | -0.27 | -0.28 | model |
 | Model on its own loop, cutoff error (%) | within 5 | -0.28 | -0.27 | -0.29 | model |
-| Model bench's tuning run, last 2 ms (mV) | at most 1 | 0.06 | 0.07 | 0.03 | model |
+| Model bench's tuning run, last 2 ms (mV) | at most 1 | 0.02 | 0.04 | 0.02 | model |
 | Output polarity at 0.1 Hz | +1 | +1 | +1 | +1 | model |
 | Dynamic range, stretch (dB) | at least 60 | 64.6 | | | model |
 | Error OTA offset (mV) | within 1 | | 0.23 sigma, worst 0.48 (30 samples) | | ota5t_block |
@@ -117,7 +118,8 @@ start of the supply ramp. The offset's 30 samples are drawn anew whenever
 devices are added, so its sigma moved from 2.61 to 1.86 mV with the clock
 path, to 1.90 mV with the zero's fifteen devices and to 2.14 mV with the
 clock guard and the bias block's larger units, where it stayed with the
-drawn blocks. The divider's 11.0 nA, the clock guard's timer unit included, adds 0.02 uW in both modes. The four FDDTA
+drawn blocks, and to 1.87 mV with the start-up branch's two added devices
+(from 2.16 to 1.87 mV in clock mode). The divider's 11.0 nA, the clock guard's timer unit included, adds 0.02 uW in both modes. The four FDDTA
 rows are the project's own
 and hold on the drawn FDDTA alone in its own configuration too
 (`signoff run signoff/fddta.toml`, which also runs DRC and LVS).
@@ -150,28 +152,28 @@ ramps runs clocked, and so do the power and the tones check, which reads
 the same four tones once clocked and once on the held pair. Every figure
 below comes from one `signoff run signoff/spar_ladder_clk.toml` on the
 committed netlists (the run of `.ci/run` on a fresh clone of commit
-7cd1050), with the FDDTA, the error OTA, the bias and the ladder's
+ab00c72), with the FDDTA, the error OTA, the bias and the ladder's
 capacitors extracted from their layouts. The last column gives the layer (1 the clock path alone, 2 the
 held pair, 3 the clocked filter) and the bench.
 
 | Row | Limit | tt | slow | fast | Layer (bench) |
 |---|---|---|---|---|---|
-| -3 dB frequency (Hz) | 200 to 300 | 251.2 | 253.1 | 249.1 | 2 (ac) |
-| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 251.2 | 253.1 | 249.1 | 2 (ac) |
+| -3 dB frequency (Hz) | 200 to 300 | 251.2 | 253.1 | 249.0 | 2 (ac) |
+| Cutoff within 8 % of 250 Hz, stretch (Hz) | 230 to 270 | 251.2 | 253.1 | 249.0 | 2 (ac) |
 | DC gain (dB) | -1.5 to +0.5 | -0.10 | -0.10 | -0.10 | 2 (ac) |
 | Attenuation at 2 kHz (dB) | at least 40 | 53.8 | 53.6 | 54.1 | 2 (ac) |
 | THD, 50 Hz, 100 mVpp (%) | at most 1 | 0.42 | 0.33 | 0.40 | 2 (thd) |
 | Input noise, 1 to 250 Hz, held pair (uVrms) | at most 60 | 30.2 | | | 2 (noise) |
-| Output offset sigma (mV) | at most 6 | | 2.16 (30 samples) | | 1 and 2 (offset) |
+| Output offset sigma (mV) | at most 6 | | 1.87 (30 samples) | | 1 and 2 (offset) |
 | Samples unlatched | every one | | 30 of 30 | | 1 and 2 (offset) |
 | Power from VDD (uW) | at most 1.2 | 0.479 | | | 3 (power) |
 | Step overshoot (%) | 4 to 12 | 8.47 | | | 2 (step) |
 | Tuning loop phase margin (deg) | at least 45 | 70.3 | 83.7 | 60.3 | 2 (loop) |
-| Power-up settling (ms) | at most 20 | 8.2 | 10.2 | 8.5 | 3 (startup) |
-| Power-up settling, 10 ms ramp (ms) | at most 20 | 14.9 | 17.3 | 15.6 | 3 (startup) |
-| Model cutoff error (%) | within 5 | -0.27 | -0.05 | -0.29 | 2 (model) |
+| Power-up settling (ms) | at most 20 | 6.5 | 8.3 | 8.6 | 3 (startup) |
+| Power-up settling, 10 ms ramp (ms) | at most 20 | 14.3 | 16.4 | 14.9 | 3 (startup) |
+| Model cutoff error (%) | within 5 | -0.28 | -0.42 | -0.28 | 2 (model) |
 | Model on its own loop, cutoff error (%) | within 5 | -0.28 | -0.27 | -0.28 | 2 (model) |
-| Model bench's tuning run, last 2 ms (mV) | at most 1 | 0.01 | 0.45 | 0.05 | 2 (model) |
+| Model bench's tuning run, last 2 ms (mV) | at most 1 | 0.01 | 0.32 | 0.01 | 2 (model) |
 | Output polarity at 0.1 Hz | +1 | +1 | +1 | +1 | 2 (model) |
 | Dynamic range, stretch (dB) | at least 60 | 65.2 | | | 2 (model) |
 | Tones, clocked against held pair (%) | within 0.1 | +0.01 | | | 3 (power) |
@@ -212,10 +214,10 @@ it returns and keeps the replica on the R pair until the hold is valid;
 after a late clock, a 5 ms clock gap and MODE falling or rising the filter
 settles within 9.7 ms of the event at every corner, and VDDL moves under
 2 mV when the clock returns (records/clock_cases.txt, before the blocks
-were drawn). With the drawn blocks the 10 ms supply ramp settles 14.9,
-17.3 and 15.6 ms from its start at tt, slow and fast (table above), inside
-the specification's 20 ms but past the project's 16 at slow, which stands
-in signoff/pending.
+were drawn). With the drawn blocks and the start-up branch the 10 ms
+supply ramp settles 14.3, 16.4 and 14.9 ms from its start at tt, slow and
+fast (table above), inside the specification's 20 ms but past the
+project's 16 at slow, which stands in signoff/pending.
 
 ### 3.3 Drawn blocks
 
@@ -251,68 +253,88 @@ power) runs in both modes and prints its figures with:
 It builds the layout and the Python environment first, then runs the
 resistor mode's ac, step and power benches and the clock mode's ac and step
 benches on the held pair with the clock path's own bench, both modes side
-by side, in 6.3 minutes on 8 cores (on a fresh clone of commit e3d1ff8,
-with the drawn blocks extracted), against the 5 minutes planned for it,
-which stands in signoff/pending. The clock mode's power comes from a
-clocked run that takes about 12 CPU-minutes, so it is left to `make test`.
-`make typical-resistor` and `make typical-clock` run one mode each.
+by side, in about 5.5 minutes on 8 cores at the end of the `.ci/run` of
+commit ab00c72 (with the drawn blocks extracted, and two other
+single-threaded runs on the machine for part of that time), against the
+5 minutes planned for it, which stands in signoff/pending. The clock
+mode's power comes from a clocked run that takes about 18 CPU-minutes, so
+it is left to `make test`. `make typical-resistor` and `make typical-clock`
+run one mode each.
 
 The test command runs the unit tests of the scripts and `signoff run`,
-whole, on each configuration in signoff/, the clock mode's first:
+whole, on each configuration in signoff/: the two filter configurations
+side by side, the clock mode's with 6 runs at a time and the resistor
+mode's with 5, then the drawn blocks' own:
 
     make test
 
-The last `.ci/run`, on a fresh clone of commit 7cd1050 with HOME empty,
-ran the clock mode's configuration to SIGNOFF PASS in 46 minutes and the
-resistor mode's to SIGNOFF OPEN in 39 minutes (its open items, the cutoff
-at slow and fast, in signoff/pending), with the drawn FDDTA's, OTA's and
-bias's configurations at SIGNOFF PASS in under a minute each. The ladder
-capacitors' configuration then ended in SIGNOFF FAIL, because its row
-gave no reason for a bench that does not use vdd, which the next commit
-mends; so the run stopped before `make typical`. That configuration
-(SIGNOFF PASS in under a minute), the unit tests and `make typical` were
-run again on a fresh clone of the mended tree. The drawn blocks make every run slower,
-so the clock mode's configuration takes 46 minutes against its 30-minute
-budget and the whole run about 95 minutes against 90, which stands in
-signoff/pending. The
-table below gives the CPU-minutes of each bench of the clock mode's
-configuration in the run of 7cd1050, summed over its corners and samples.
+The last complete `.ci/run`, on a fresh clone of commit ab00c72 with HOME
+empty, still ran the configurations one after the other. It took 116
+minutes: the clock mode's configuration reached SIGNOFF PASS in 55 minutes
+and the resistor mode's SIGNOFF OPEN in 52 (its open item, the cutoff at
+slow and fast, in signoff/pending), the drawn FDDTA's, OTA's, bias's and
+ladder capacitors' configurations SIGNOFF PASS in under a minute each, and
+`make typical` then ran as above. For about 40 minutes of the resistor
+mode's configuration up to five other single-threaded ngspice runs shared
+the 8 cores, so its time and its CPU-minutes below read high. Each
+configuration ended on a few long runs (the clocked power-ups of up to
+20 minutes, the dropouts, the planted faults), with fewer runs than
+cores for its last 10 to 15 minutes, which is why `make test` now runs the two side
+by side. The CI budget, 30 minutes for the clock mode's configuration and
+90 for the whole run, stays unmet and stands in signoff/pending.
+
+The tables below give the CPU-minutes of each bench of the two filter
+configurations in the run of ab00c72, summed over corners and samples.
 Each run is one ngspice thread, and its minutes are its wall time from its
-run folder's first file to its last; with up to eleven runs on the 8 cores
-they overstate the CPU time by up to a third.
+run folder's first file to its last, so they count the time a run shared
+its core. All transient benches of the whole filter solve with KLU, which
+halved the offset bench's time against the sparse solver with the same
+figures (a held-pair offset sample at slow, 6 against 12 minutes with six
+runs side by side).
 
 | Bench | Layer | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| offset | 1 and 2 | 30 | 214.2 | 8.7 |
-| startup | 3 | 6 | 56.4 | 10.5 |
-| model | 1 and 2 | 3 | 25.2 | 8.8 |
-| thd | 1 and 2 | 3 | 22.0 | 7.6 |
-| power (tones check) | 1 and 3 | 1 | 12.4 | 12.4 |
-| step | 1 and 2 | 1 | 8.9 | 8.9 |
-| loop | 1 and 2 | 3 | 6.5 | 2.5 |
-| ac | 1 and 2 | 3 | 5.7 | 2.1 |
-| clock_path | 1 | 3 | 2.1 | 0.7 |
-| noise | 1 and 2 | 1 | 1.2 | 1.2 |
-| clock_guard_block | 1 | 3 | 0.5 | 0.2 |
-| Total | | 57 | 355.1 | |
+| offset | 1 and 2 | 30 | 194.2 | 8.1 |
+| startup | 3 | 6 | 89.4 | 20.2 |
+| model | 1 and 2 | 3 | 23.9 | 9.1 |
+| thd | 1 and 2 | 3 | 17.8 | 6.1 |
+| power (tones check) | 1 and 3 | 1 | 17.6 | 17.6 |
+| loop | 1 and 2 | 3 | 15.2 | 5.6 |
+| ac | 1 and 2 | 3 | 9.2 | 3.4 |
+| step | 1 and 2 | 1 | 7.6 | 7.6 |
+| clock_path | 1 | 3 | 4.5 | 1.7 |
+| noise | 1 and 2 | 1 | 2.1 | 2.1 |
+| clock_guard_block | 1 | 3 | 0.6 | 0.2 |
+| Total | | 57 | 382.1 | |
 
-The resistor mode's configuration spent its CPU-minutes as below in the
-same run of 7cd1050; its three planted faults, each caught, took the rest
-of its 39 minutes.
+The resistor mode's configuration, in the same run (with the other runs
+beside it, as said above); its three planted faults, each caught, took
+the rest of its 52 minutes.
 
 | Bench | Runs | CPU-minutes | Longest run (minutes) |
 |---|---|---|---|
-| offset | 30 | 158.5 | 6.5 |
-| startup | 6 | 19.4 | 5.4 |
-| thd | 3 | 17.9 | 6.1 |
-| model | 3 | 17.2 | 7.4 |
-| ac | 9 | 9.4 | 1.3 |
-| power | 1 | 5.8 | 5.8 |
-| step | 1 | 5.6 | 5.6 |
-| sc_ref_block | 3 | 3.4 | 1.2 |
-| loop | 3 | 3.3 | 1.3 |
-| fddta_block, noise, phase_gen_block, ota5t_block, is_divider_block | 40 | 3.1 | 0.7 |
-| Total | 99 | 243.7 | |
+| offset | 30 | 186.4 | 11.3 |
+| model | 3 | 28.1 | 11.0 |
+| ac | 9 | 25.8 | 3.4 |
+| loop | 3 | 20.6 | 7.9 |
+| startup | 6 | 19.9 | 6.0 |
+| thd | 3 | 15.7 | 5.5 |
+| dropout | 2 | 9.6 | 5.1 |
+| power | 1 | 8.9 | 8.9 |
+| step | 1 | 8.3 | 8.3 |
+| sc_ref_block | 3 | 4.3 | 1.5 |
+| fddta_block | 3 | 3.8 | 1.6 |
+| noise, phase_gen_block, ota5t_block, is_divider_block | 37 | 3.4 | 1.4 |
+| Total | 101 | 334.7 | |
+
+Against the run of 7cd1050 (before the start-up branch took its present
+form) the clocked power-ups take 89 CPU-minutes instead of 56: the tt
+case with the 10 ms ramp had not finished after 25 minutes, where the
+earlier circuit, run beside it, took 13. The operating points of the ac
+and loop benches no longer converge directly but by gmin stepping, which
+took a loop run from about 1 minute to 6 to 8 (with the other runs
+beside it). Neither cause was removed: a node-set on the start-up
+branch's sense node left the gmin stepping in place.
 
 `make test` builds the drawn blocks' GDS first (`make layout`, into
 build/gds/; it is never committed), and `make layout-NAME` builds one.
