@@ -26,12 +26,13 @@ typical-clock: layout venv
 # configuration: the two filter configurations side by side, then the
 # drawn blocks' own. Each filter configuration's last runs are a few long
 # ones (the clocked power-ups, the dropouts), so run one after the other
-# they leave cores idle at their ends. Side by side they hold 11
-# single-threaded runs on 8 cores, about 16 GB, and each one's last long
-# runs overlap the other's work; the clock mode has the more work and
-# takes 6 of them.
+# they leave cores idle at their ends. Side by side each one's last long
+# runs overlap the other's work. Each ngspice run holds about 1.4 GB, and
+# a model or tones job runs two, so with 6 and 5 jobs the two peaked at 16
+# runs and 22 of the machine's 24 GB; the resistor mode, with less work,
+# takes 4, which leaves room for one job of two runs more.
 CLK_JOBS := 6
-RES_JOBS := 5
+RES_JOBS := 4
 BLOCK_CONFIGS := signoff/fddta.toml signoff/ota5t.toml signoff/bias.toml signoff/ladder_caps.toml
 
 # one sign-off run, timed: $(1) the configuration, $(2) its cores

@@ -263,13 +263,13 @@ run one mode each.
 
 The test command runs the unit tests of the scripts and `signoff run`,
 whole, on each configuration in signoff/: the two filter configurations
-side by side, the clock mode's with 6 runs at a time and the resistor
-mode's with 5, then the drawn blocks' own:
+side by side, the clock mode's with 6 jobs at a time and the resistor
+mode's with 4, then the drawn blocks' own:
 
     make test
 
-The last complete `.ci/run`, on a fresh clone of commit ab00c72 with HOME
-empty, still ran the configurations one after the other. It took 116
+The `.ci/run` of commit ab00c72, on a fresh clone with HOME empty, ran
+the configurations one after the other. It took 116
 minutes: the clock mode's configuration reached SIGNOFF PASS in 55 minutes
 and the resistor mode's SIGNOFF OPEN in 52 (its open item, the cutoff at
 slow and fast, in signoff/pending), the drawn FDDTA's, OTA's, bias's and
@@ -280,8 +280,15 @@ the 8 cores, so its time and its CPU-minutes below read high. Each
 configuration ended on a few long runs (the clocked power-ups of up to
 20 minutes, the dropouts, the planted faults), with fewer runs than
 cores for its last 10 to 15 minutes, which is why `make test` now runs the two side
-by side. The CI budget, 30 minutes for the clock mode's configuration and
-90 for the whole run, stays unmet and stands in signoff/pending.
+by side. The `.ci/run` of commit 69ee967 on a fresh clone, with 6 and 5
+jobs side by side and nothing else on the machine, took 69 minutes with
+the same figures in both configurations: the clock mode's SIGNOFF PASS
+and the resistor mode's SIGNOFF OPEN, each in 62 to 63 minutes, the drawn
+blocks' SIGNOFF PASS and `make typical` after them. It peaked at 16
+ngspice runs and 22 of the machine's 24 GB, since a model or tones job
+runs two, so the resistor mode now takes 4 jobs; no whole `.ci/run` was
+made with 4. The clock mode's 30-minute budget stays unmet and stands in
+signoff/pending.
 
 The tables below give the CPU-minutes of each bench of the two filter
 configurations in the run of ab00c72, summed over corners and samples.
