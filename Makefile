@@ -29,8 +29,9 @@ typical-clock: layout venv
 # they leave cores idle at their ends. Side by side each one's last long
 # runs overlap the other's work. Each ngspice run holds about 1.4 GB, and
 # a model or tones job runs two, so with 6 and 5 jobs the two peaked at 16
-# runs and 22 of the machine's 24 GB; the resistor mode, with less work,
-# takes 4, which leaves room for one job of two runs more.
+# runs and 22 of the machine's 24 GB. The resistor mode, with less work,
+# takes 4, one job fewer, so that the peak stays near 20 GB; no whole
+# make test has run with 4.
 CLK_JOBS := 6
 RES_JOBS := 4
 BLOCK_CONFIGS := signoff/fddta.toml signoff/ota5t.toml signoff/bias.toml signoff/ladder_caps.toml

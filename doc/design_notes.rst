@@ -989,8 +989,8 @@ Attempts:
 None meets 16 ms, so the pass device stays at 0.84/12. The start-up
 branch built later against supply dropouts (section 3.6) pulls the pass
 gate down while VDDL is below about 0.8 V and parks it near its settled
-level. With it the 10 ms ramp settles 14.3, 16.4 and 14.9 ms from its start at tt, slow
-and fast in clock mode (startup_slow_ramp row of the clock mode's
+level. With it the 10 ms ramp settles 14.3, 16.4 and 14.9 ms from its
+start at tt, slow and fast in clock mode (startup_slow_ramp row of the clock mode's
 configuration in the .ci/run of ab00c72). The slow corner is still 0.4 ms
 past the aim, which stands in signoff/pending.
 

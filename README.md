@@ -279,8 +279,8 @@ mode's configuration up to five other single-threaded ngspice runs shared
 the 8 cores, so its time and its CPU-minutes below read high. Each
 configuration ended on a few long runs (the clocked power-ups of up to
 20 minutes, the dropouts, the planted faults), with fewer runs than
-cores for its last 10 to 15 minutes, which is why `make test` now runs the two side
-by side. The `.ci/run` of commit 69ee967 on a fresh clone, with 6 and 5
+cores for its last 10 to 15 minutes, which is why `make test` now runs
+the two side by side. The `.ci/run` of commit 69ee967 on a fresh clone, with 6 and 5
 jobs side by side and nothing else on the machine, took 69 minutes with
 the same figures in both configurations: the clock mode's SIGNOFF PASS
 and the resistor mode's SIGNOFF OPEN, each in 62 to 63 minutes, the drawn
